@@ -1,0 +1,93 @@
+# ==========================================================================
+# Makefile  from the design file to a signed-off column
+# ==========================================================================
+
+DESIGN   ?= designs/cim_column.tcl
+CONFIG   ?= signoff/cim_column.toml
+CELLS    := cim_bitcell
+SIZES    := build/sizes/cim_column.tcl
+KLAYOUT  ?= klayout
+XSCHEM   ?= xschem
+TCLSH    ?= tclsh
+
+export PDK      := ihp-sg13g2
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+
+.PHONY: all sizes netlists layout benches test signoff clean
+
+all: sizes netlists layout benches
+
+# ---------------------------------------------------------------- sizing
+sizes: $(SIZES)
+
+$(SIZES): $(DESIGN) trumirrorsizer lib/design.tcl lib/ngspice.tcl lib/oppoint.tcl lib/equations.tcl lib/sizing.tcl
+	$(TCLSH) trumirrorsizer size $(DESIGN)
+
+# ---------------------------------------------------------------- schematics
+netlists: $(CELLS:%=build/netlists/%.spice)
+
+build/netlists/%.spice: $(SIZES) lib/cells.tcl lib/xschem.tcl
+	$(TCLSH) trumirrorsizer schematics
+
+benches: benches/cim_bitcell.spice
+
+benches/cim_bitcell.spice: $(SIZES) $(DESIGN) lib/cells.tcl lib/xschem.tcl
+	$(TCLSH) trumirrorsizer benches $(DESIGN)
+
+# ---------------------------------------------------------------- layout
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/common.py $(SIZES)
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/$*.py -rd sizes=$(SIZES) -rd output=$@
+
+# ---------------------------------------------------------------- kit LVS
+LVS_KIT    := scripts/lvs_kit.sh
+LVS_RUNS   := build/lvs-kit
+LVS_TEST   := build/lvs-kit-test
+LVS_CASE   := $(firstword $(CELLS))
+LVS_WIDTH  := tests/cases/lvs_kit/width.sed
+
+export PYTHON_EXE ?= python3
+export LVS_MODE   ?= deep
+export LVS_DECK   ?= $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
+
+.PHONY: lvs-kit test-lvs-kit
+
+lvs-kit: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlists/%.spice)
+	@status=0; \
+	for cell in $(CELLS); do \
+	    $(LVS_KIT) build/gds/$$cell.gds build/netlists/$$cell.spice $(LVS_RUNS)/$$cell || status=1; \
+	done; \
+	exit $$status
+
+# The widened copy must end in the deck's mismatch line, not in a crash.
+test-lvs-kit: build/gds/$(LVS_CASE).gds build/netlists/$(LVS_CASE).spice
+	@rm -rf $(LVS_TEST)
+	@mkdir -p $(LVS_TEST)
+	@sed -f $(LVS_WIDTH) build/netlists/$(LVS_CASE).spice > $(LVS_TEST)/$(LVS_CASE).spice
+	@status=0; \
+	if cmp -s build/netlists/$(LVS_CASE).spice $(LVS_TEST)/$(LVS_CASE).spice; then \
+	    echo "test-lvs-kit: $(LVS_WIDTH) changed no width of $(LVS_CASE)" >&2; status=1; \
+	fi; \
+	$(LVS_KIT) build/gds/$(LVS_CASE).gds build/netlists/$(LVS_CASE).spice $(LVS_TEST)/clean || status=1; \
+	$(LVS_KIT) build/gds/$(LVS_CASE).gds $(LVS_TEST)/$(LVS_CASE).spice $(LVS_TEST)/width; \
+	if [ $$? -ne 1 ]; then \
+	    echo "test-lvs-kit: the widened $(LVS_CASE) gave no mismatch" >&2; status=1; \
+	fi; \
+	if [ $$status -eq 0 ]; then echo "test-lvs-kit: pass"; else echo "test-lvs-kit: FAIL" >&2; fi; \
+	exit $$status
+
+# ---------------------------------------------------------------- checks
+test: all
+	$(TCLSH) tests/all.tcl
+	$(MAKE) test-lvs-kit
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,184 @@
+# ==========================================================================
+# cells.tcl  devices and benches of the column's cells
+# ==========================================================================
+package provide trumirror::cells 1.0
+
+namespace eval cells {
+    variable nmos {sg13g2_pr/sg13_lv_nmos.sym sg13_lv_nmos}
+    variable pmos {sg13g2_pr/sg13_lv_pmos.sym sg13_lv_pmos}
+    variable bitcell_ports {
+        {BL   inout}
+        {VSSC inout}
+        {VBN  in}
+        {WBL  in}
+        {WBLB in}
+        {WL   in}
+        {IN   in}
+        {VDD  inout}
+        {VSS  inout}
+    }
+    variable bitcell_roles {pullup pulldown access weight input unit}
+}
+
+# ---------------------------------------------------------------- sizes
+# Reads the lines 'dict set sizes CELL ROLE KEY VALUE' that the size step writes.
+proc cells::read_sizes {path} {
+    if {![file isfile $path]} {
+        error "sizes file $path does not exist; run trumirrorsizer size first"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set sizes [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match "#*" [string trim $line]]} {
+            continue
+        }
+        if {![regexp {^dict set sizes (\S+)\s+(\S+)\s+(w|l|segments)\s+(\S+)$} [string trim $line] -> cell role key value]
+            || ![string is double -strict $value] || $value <= 0} {
+            error "sizes file $path, line $number is not a size: $line"
+        }
+        dict set sizes $cell $role $key $value
+    }
+    return $sizes
+}
+
+proc cells::device {sizes cell role} {
+    if {![dict exists $sizes $cell $role w] || ![dict exists $sizes $cell $role l]} {
+        error "the sizes hold no width and length for $role of $cell"
+    }
+    set size [dict get $sizes $cell $role]
+    if {![dict exists $size segments]} {
+        dict set size segments 1
+    }
+    return $size
+}
+
+# One instance, or a series stack of equal ones from drain to source.
+proc cells::instances {name kind size drain gate source bulk} {
+    variable nmos
+    variable pmos
+    lassign [set $kind] symbol model
+    set props [list w "[dict get $size w]u" l "[dict get $size l]u" ng 1 m 1 model $model]
+    set segments [expr {int([dict get $size segments])}]
+    set result {}
+    set top $drain
+    for {set k 1} {$k <= $segments} {incr k} {
+        set bottom [expr {$k == $segments ? $source : "${name}_$k"}]
+        set label [expr {$segments == 1 ? $name : "$name$k"}]
+        lappend result [dict create name $label symbol $symbol props $props \
+            pins [list D $top G $gate S $bottom B $bulk]]
+        set top $bottom
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- bitcell
+proc cells::bitcell {sizes} {
+    variable bitcell_ports
+    variable bitcell_roles
+    foreach role $bitcell_roles {
+        set $role [device $sizes cim_bitcell $role]
+    }
+    set devices [concat \
+        [instances MPL pmos $pullup   Q    QB  VDD  VDD] \
+        [instances MPR pmos $pullup   QB   Q   VDD  VDD] \
+        [instances MNL nmos $pulldown Q    QB  VSS  VSS] \
+        [instances MNR nmos $pulldown QB   Q   VSS  VSS] \
+        [instances MAL nmos $access   WBL  WL  Q    VSS] \
+        [instances MAR nmos $access   WBLB WL  QB   VSS] \
+        [instances MW  nmos $weight   BL   Q   N1   VSS] \
+        [instances MI  nmos $input    N1   IN  N2   VSS] \
+        [instances MU  nmos $unit     N2   VBN VSSC VSS]]
+    return [dict create ports $bitcell_ports instances $devices]
+}
+
+# ---------------------------------------------------------------- bitcell bench
+# Steps of a source as {time_ns level} pairs, each change taking 1 ns. The
+# level high stands for the supply parameter.
+proc cells::pwl {steps} {
+    set points [list 0 [lindex $steps 1]]
+    set level [lindex $steps 1]
+    foreach {time next} [lrange $steps 2 end] {
+        lappend points ${time}n $level [expr {$time + 1}]n $next
+        set level $next
+    }
+    return [string map {high \{vdd\}} "pwl([join $points { }])"]
+}
+
+# Writes 0, 1, 0 and 1 and reads each weight but the first through the
+# compute stack. Between, the unit current is taken at both ends of the
+# bitline window and the leakage of a stack that is off by IN and by Q.
+# The unit source is biased by a copy of itself, kept at VBL and 1 LSB by an
+# ideal amplifier, so that the figure is the cell's error alone.
+proc cells::bitcell_bench {sizes design} {
+    set unit   [device $sizes cim_bitcell unit]
+    set vbl    [dict get $design vbl]
+    set window [dict get $design bl_window]
+    set lsb    [dict get $design lsb]
+    set low    [expr {$vbl - $window}]
+    set high   [expr {$vbl + $window}]
+
+    # ------------------------------------------------------------ sources
+    set sources {
+        VVDD  VDD  0      {{vdd}}
+        VVSSC VSSC 0      0
+        VREF  VBLREF 0    VBL_LEVEL
+    }
+    set sources [string map [list VBL_LEVEL $vbl] $sources]
+    lappend sources \
+        VWL   WL   0 [pwl {0 0 20 high 40 0 120 high 140 0 620 high 640 0 820 high 840 0}] \
+        VWBL  WBL  0 [pwl {0 0 105 high 605 0 805 high}] \
+        VWBLB WBLB 0 [pwl {0 high 105 0 605 high 805 0}] \
+        VIN   IN   0 [pwl {0 0 160 high 500 0 660 high}] \
+        VBL   BL   0 [pwl [list 0 $vbl 300 $low 400 $high 800 $vbl]]
+    set instances {}
+    foreach {name plus minus value} $sources {
+        lappend instances [dict create name $name symbol devices/vsource.sym \
+            props [list value $value] pins [list p $plus m $minus]]
+    }
+
+    # ------------------------------------------------------------ bias
+    # The amplifier is a bounded behavioural source behind a slow filter, so
+    # that the loop settles in the operating point and stays still in the
+    # transient. The kit's symbol cannot pass mm_ok, so the reference copy,
+    # which must stay free of mismatch, is written as netlist text.
+    lappend instances \
+        [dict create name IREF symbol devices/isource.sym props [list value $lsb] pins {p VDD m REF}] \
+        [dict create name BSERVO symbol devices/bsource.sym \
+            props {VAR V FUNC "0.6 + 0.6 * tanh(100 * (V(REF) - V(VBLREF)))" m 1} pins {p VBNI m 0}] \
+        [dict create name RSERVO symbol devices/res.sym props {value 1Meg m 1} pins {P VBNI M VBN}] \
+        [dict create name CSERVO symbol devices/capa.sym props {value 10p m 1} pins {p VBN m 0}]
+    set reference {}
+    foreach item [instances MREF nmos $unit REF VBN 0 0] {
+        lassign [dict get $item pins] - drain - gate - source
+        lappend reference [format "XM%s %s %s %s 0 sg13_lv_nmos w=%su l=%su ng=1 m=1 mm_ok=0" \
+            [dict get $item name] $drain $gate $source [dict get $unit w] [dict get $unit l]]
+    }
+
+    # ------------------------------------------------------------ cell
+    lappend instances [dict create name x1 symbol cim_bitcell.sym props {} \
+        pins {BL BL VSSC VSSC VBN VBN WBL WBL WBLB WBLB WL WL IN IN VDD VDD VSS 0}]
+
+    # ------------------------------------------------------------ measures
+    set limit [expr {$lsb / 2}]
+    set measures [join [concat $reference [list \
+        ".param vdd=1.2" \
+        ".tran 0.1n 1000n" \
+        ".meas tran read_one    avg i(VVSSC) from=250n to=300n" \
+        ".meas tran read_low    avg i(VVSSC) from=350n to=400n" \
+        ".meas tran read_high   avg i(VVSSC) from=450n to=500n" \
+        ".meas tran leak_input  avg i(VBL)   from=560n to=600n" \
+        ".meas tran leak_weight avg i(VBL)   from=750n to=800n" \
+        ".meas tran read_zero   avg i(VVSSC) from=750n to=800n" \
+        ".meas tran read_again  avg i(VVSSC) from=950n to=1000n" \
+        ".meas tran unit_ua         param='read_one * 1e6'" \
+        ".meas tran unit_error_pct  param='abs(read_one - $lsb) / $lsb * 100'" \
+        ".meas tran unit_change_pct param='abs(read_high - read_low) / read_one * 100'" \
+        ".meas tran off_na          param='max(-leak_input, -leak_weight) * 1e9'" \
+        ".meas tran write_errors    param='(read_one < $limit) + (read_zero > $limit) + (read_again < $limit)'"]] \n]
+    set models ".lib cornerMOSlv.lib mos_tt"
+    return [dict create instances $instances code [list [list models $models] [list measures $measures]]]
+}

@@ -1,0 +1,103 @@
+# ==========================================================================
+# design.tcl  reads and checks a design file
+# ==========================================================================
+package provide trumirror::design 1.0
+
+namespace eval design {
+    variable kits    {ihp-sg13g2}
+    variable numbers {
+        vdd lsb codes vbl bl_window unit_sigma unit_change unit_margin
+        off_max switch_width latch_length pullup_width pulldown_width
+        write_margin
+    }
+    variable lists   {
+        corners temps unit_widths unit_lengths unit_segments switch_lengths access_widths
+    }
+    variable length_limit 10.0
+    variable corners {tt ss ff}
+}
+
+# ---------------------------------------------------------------- read
+# The file runs in a safe interpreter, so it can set values and nothing else.
+proc design::read {path} {
+    variable kits
+    variable numbers
+    variable lists
+    variable corners
+    variable length_limit
+
+    if {![file isfile $path]} {
+        error "design file $path does not exist"
+    }
+    set child [interp create -safe]
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    if {[catch {$child eval $text} message]} {
+        interp delete $child
+        error "design file $path: $message"
+    }
+    if {[catch {$child eval {array get design}} pairs] || $pairs eq ""} {
+        interp delete $child
+        error "design file $path sets no design() values"
+    }
+    interp delete $child
+    array set design $pairs
+
+    # ------------------------------------------------------------ kit
+    if {![info exists design(kit)]} {
+        error "design file $path: design(kit) is missing"
+    }
+    if {$design(kit) ni $kits} {
+        error "design file $path: kit '$design(kit)' is not supported, only [join $kits {, }]"
+    }
+
+    # ------------------------------------------------------------ values
+    foreach key $numbers {
+        if {![info exists design($key)]} {
+            error "design file $path: design($key) is missing"
+        }
+        if {![string is double -strict $design($key)]} {
+            error "design file $path: design($key) is not a number: '$design($key)'"
+        }
+    }
+    foreach key $lists {
+        if {![info exists design($key)] || ![string is list $design($key)] || [llength $design($key)] == 0} {
+            error "design file $path: design($key) must be a list of values"
+        }
+        if {$key in {corners}} {
+            foreach corner $design($key) {
+                if {$corner ni $corners} {
+                    error "design file $path: corner '$corner' is not one of [join $corners {, }]"
+                }
+            }
+            continue
+        }
+        foreach value $design($key) {
+            if {![string is double -strict $value]} {
+                error "design file $path: design($key) holds '$value', which is not a number"
+            }
+        }
+    }
+    foreach key {vdd lsb codes bl_window unit_sigma unit_change off_max} {
+        if {$design($key) <= 0} {
+            error "design file $path: design($key) must be positive"
+        }
+    }
+
+    # The kit's models hold for lengths under 10 um only.
+    foreach value [concat $design(unit_lengths) $design(switch_lengths) $design(latch_length)] {
+        if {$value <= 0 || $value >= $length_limit} {
+            error "design file $path: length $value um lies outside the kit's model range of 0 to $length_limit um"
+        }
+    }
+    foreach value $design(unit_segments) {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "design file $path: design(unit_segments) holds '$value', which is no whole number of devices"
+        }
+    }
+    if {$design(vbl) - $design(bl_window) <= 0 || $design(vbl) + $design(bl_window) >= $design(vdd)} {
+        error "design file $path: the bitline window lies outside the supply"
+    }
+    return [array get design]
+}

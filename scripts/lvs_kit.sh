@@ -1,0 +1,58 @@
+#!/bin/sh
+# ==========================================================================
+# lvs_kit.sh  one cell through the kit's KLayout LVS deck
+# ==========================================================================
+set -u
+
+if [ $# -ne 3 ]; then
+    echo "usage: lvs_kit.sh LAYOUT SCHEMATIC RUN_FOLDER" >&2
+    exit 2
+fi
+layout=$1
+schematic=$2
+folder=$3
+cell=$(basename "$layout" .gds)
+deck=${LVS_DECK:-$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py}
+mode=${LVS_MODE:-deep}
+python=${PYTHON_EXE:-python3}
+
+# ---------------------------------------------------------------- inputs
+for file in "$layout" "$schematic" "$deck"; do
+    if [ ! -f "$file" ]; then
+        echo "lvs-kit $cell: missing $file" >&2
+        exit 2
+    fi
+done
+
+# The folder is emptied first, so that no earlier log can pass this run.
+rm -rf "$folder"
+mkdir -p "$folder"
+
+# The deck reads MOS devices only as M elements, not as xschem's X instances.
+sed 's/^X\(.* sg13_[lh]v_[np]mos \)/M\1/' "$schematic" > "$folder/$cell.cdl"
+
+# ---------------------------------------------------------------- deck
+start=$(date +%s)
+"$python" "$deck"                          \
+    --layout="$layout"                     \
+    --netlist="$folder/$cell.cdl"          \
+    --run_dir="$folder"                    \
+    --topcell="$cell"                      \
+    --run_mode="$mode" > "$folder/deck.out" 2>&1
+status=$?
+seconds=$(( $(date +%s) - start ))
+
+# ---------------------------------------------------------------- verdict
+# The deck exits 0 on a mismatch too, so only its log line decides.
+# A compared mismatch exits 1 and a run without a verdict exits 2.
+log=$folder/$cell.log
+if [ -f "$log" ] && grep -q 'Congratulations! Netlists match.' "$log"; then
+    echo "lvs-kit $cell: match, ${seconds} s"
+    exit 0
+fi
+if [ -f "$log" ] && grep -q "Netlists don't match" "$log"; then
+    echo "lvs-kit $cell: mismatch, ${seconds} s, see $log" >&2
+    exit 1
+fi
+echo "lvs-kit $cell: no verdict in $log, deck status $status, see $folder/deck.out" >&2
+exit 2

@@ -1,0 +1,18 @@
+# ==========================================================================
+# good.tcl  sizes of the one-bit cell as the size step writes them
+# ==========================================================================
+dict set sizes cim_bitcell pullup   w        0.15
+dict set sizes cim_bitcell pullup   l        0.13
+dict set sizes cim_bitcell pulldown w        0.3
+dict set sizes cim_bitcell pulldown l        0.13
+dict set sizes cim_bitcell access   w        0.3
+dict set sizes cim_bitcell access   l        0.13
+dict set sizes cim_bitcell weight   w        0.3
+dict set sizes cim_bitcell weight   l        0.13
+dict set sizes cim_bitcell input    w        0.3
+dict set sizes cim_bitcell input    l        0.13
+
+# unit source
+dict set sizes cim_bitcell unit     w        0.75
+dict set sizes cim_bitcell unit     l        8
+dict set sizes cim_bitcell unit     segments 2

@@ -1,0 +1,41 @@
+# trumirrorsizer
+
+trumirrorsizer is a Tcl tool that sizes switched-current (SI) memory cells and the current-mode compute-in-memory (CIM) column that they read out, on IHP SG13G2 with sg13_lv_nmos, sg13_lv_pmos and cap_cmim at 1.2 V. It sizes the devices from operating points that ngspice computes with the kit's own models, writes the xschem schematics and testbenches of the sized cells, and draws their layouts through the kit's SG13_dev PCells in KLayout.
+
+## 1. Design
+
+The first product is the block cim_column: 16 one-bit cells that each sink 1 uA onto a bitline, read by a regulated-cascode SI memory cell. The default design is designs/cim_column.tcl. The parts built so far are listed in the table below, and every part not yet built is listed in signoff/pending.
+
+| Cell | State | Datasheet |
+|---|---|---|
+| cim_bitcell | sized, schematic, layout, bench | docs/cim_bitcell.md |
+| si_pair, cim_readout, cim_column | not built yet | |
+
+## 2. Set-up
+
+A fresh machine needs the kit ihp-sg13g2 under PDK_ROOT and the tools ngspice, xschem, KLayout, Magic, Netgen and tclsh on the PATH. The project also needs the sign-off command `signoff`, which judges what the project builds. Only its last line SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
+
+The main job sizes the default design and builds every view that exists so far:
+
+    make
+
+The tests run the tool's own test suite and the kit's LVS deck on each cell with its planted case:
+
+    make test
+
+`make signoff` runs the whole sign-off, and .ci/run is what continuous integration runs.
+
+## 3. Flow
+
+Each step below is a Makefile target that reads only what the step before wrote.
+
+| Step | Command | Writes |
+|---|---|---|
+| sizes | trumirrorsizer size designs/cim_column.tcl | build/sizes/cim_column.tcl and its report |
+| netlists | trumirrorsizer schematics | xschem/CELL.sch and .sym, build/netlists/CELL.spice |
+| benches | trumirrorsizer benches designs/cim_column.tcl | xschem/tb_CELL.sch, benches/CELL.spice |
+| layout | klayout -zz -r layout/CELL.py | build/gds/CELL.gds |
+| lvs-kit | the kit's run_lvs.py on each cell | build/lvs-kit/CELL/ |
+| signoff | signoff run signoff/cim_column.toml | build/signoff/ |
+
+The schematics and benches in xschem/ and benches/ are generated and committed, and each says which command wrote it. GDS, extracted netlists, waveforms and logs stay in build/.
