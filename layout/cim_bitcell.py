@@ -13,6 +13,7 @@ from common import box, fail, microns, snap, snap_up
 
 NAME  = "cim_bitcell"
 ROLES = ("pullup", "pulldown", "access", "weight", "input", "unit")
+TAPS  = ("ntap", "ptap")
 RAIL  = 0.30                    # width of the rails and the word and input lines
 
 # ---------------------------------------------------------------- inputs
@@ -22,7 +23,7 @@ if not output_path:
     fail(NAME, "no output file given; run with -rd output=FILE")
 
 rules = common.kit_rules(NAME)
-sizes = common.read_sizes(NAME, sizes_path, NAME, ROLES, {("unit", "segments"): 1})
+sizes = common.read_sizes(NAME, sizes_path, NAME, ROLES + TAPS, {("unit", "segments"): 1})
 segments = sizes["unit"]["segments"]
 if segments != int(segments) or segments < 1:
     fail(NAME, f"unit segments must be a whole number of devices, not {segments}")
@@ -40,6 +41,17 @@ for role in ROLES:
     # The kit's PCell leaves a narrow finger without contacts unless W is on a 10 nm step.
     if sizes[role]["w"] < contacted_width:
         common.check_grid(NAME, rules, f"{role} w (narrower than {contacted_width:g} um)", sizes[role]["w"], 0.01)
+
+# The kit's LVS compares tap sizes, so the taps are drawn as the sizes say.
+for role in TAPS:
+    minimum = float(rules[f"{role}1_minLW"].rstrip("u"))
+    for dimension in ("w", "l"):
+        value = sizes[role][dimension]
+        if value < minimum - 1e-9:
+            fail(NAME, f"{role} {dimension} {value} um is below the kit's minimum {minimum} um")
+        common.check_grid(NAME, rules, f"{role} {dimension}", value)
+if sizes["ntap"]["w"] < rules["NBL_a"] - 1e-9:
+    fail(NAME, f"ntap w {sizes['ntap']['w']} um is narrower than its own nBuLay may be (NBL.a)")
 
 canvas = common.Canvas(NAME)
 
@@ -69,8 +81,7 @@ access   = transistor("nmos", "access", rotation=1)
 weight   = transistor("nmos", "weight")
 switch   = transistor("nmos", "input")
 unit     = transistor("nmos", "unit")
-tap_size = microns(float(rules["ptap1_minLW"].rstrip("u")))
-substrate_tap = canvas.shapes("ptap1", {"w": tap_size, "l": tap_size})
+substrate_tap = canvas.shapes("ptap1", {"w": microns(sizes["ptap"]["w"]), "l": microns(sizes["ptap"]["l"])})
 
 gate_pad  = canvas.shapes("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1})
 end_pad   = canvas.shapes("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}, 1)
@@ -82,8 +93,7 @@ via_top   = via_metal3.bbox("Metal2")
 end_metal = end_pad.bbox("Metal1")
 end_poly  = end_pad.bbox("GatPoly")
 
-# The n-well tap draws nBuLay around itself: keep it no narrower than NBL.a.
-ntap_width = max(rules["NBL_a"], float(rules["ntap1_minLW"].rstrip("u")))
+ntap_width = sizes["ntap"]["w"]
 
 # ---------------------------------------------------------------- gaps
 # Magic reads p+ diffusion that reaches a small nBuLay as a pnpMPA: keep the
@@ -291,9 +301,9 @@ y_input += shift
 lines    = [(row_y, "WL"), (y_input, "IN")]
 
 # ---------------------------------------------------------------- well and its tap
-ntap_length = snap(height - 2 * rules["NW_e"])
-if ntap_length < float(rules["ntap1_minLW"].rstrip("u")) - 1e-9:
-    fail(NAME, f"the cell is too low for an n-well tap: {height} um")
+ntap_length = sizes["ntap"]["l"]
+if ntap_length > height - 2 * rules["NW_e"] + 1e-9:
+    fail(NAME, f"the cell of {height} um is too low for an n-well tap {ntap_length} um long")
 ntap_shapes = canvas.shapes("ntap1", {"w": microns(ntap_width), "l": microns(ntap_length)})
 ntap_activ  = ntap_shapes.bbox("Activ")
 ntap_shift  = pya.DVector(snap(ntap_left - ntap_activ.left), snap(rules["NW_e"] - ntap_activ.bottom))

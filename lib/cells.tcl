@@ -17,7 +17,7 @@ namespace eval cells {
         {VDD  inout}
         {VSS  inout}
     }
-    variable bitcell_roles {pullup pulldown access weight input unit}
+    variable bitcell_roles {pullup pulldown access weight input unit ntap ptap}
 }
 
 # ---------------------------------------------------------------- sizes
@@ -75,6 +75,12 @@ proc cells::instances {name kind size drain gate source bulk} {
     return $result
 }
 
+# A well or substrate tap; the kit's symbol takes its sizes in metres.
+proc cells::tap {name model size tie body} {
+    set props [list w [format %.6g [expr {[dict get $size w] * 1e-6}]] l [format %.6g [expr {[dict get $size l] * 1e-6}]] model $model]
+    return [list [dict create name $name symbol sg13g2_pr/$model.sym props $props pins [list P $tie M $body]]]
+}
+
 # ---------------------------------------------------------------- bitcell
 proc cells::bitcell {sizes} {
     variable bitcell_ports
@@ -83,15 +89,17 @@ proc cells::bitcell {sizes} {
         set $role [device $sizes cim_bitcell $role]
     }
     set devices [concat \
-        [instances MPL pmos $pullup   Q    QB  VDD  VDD] \
-        [instances MPR pmos $pullup   QB   Q   VDD  VDD] \
-        [instances MNL nmos $pulldown Q    QB  VSS  VSS] \
-        [instances MNR nmos $pulldown QB   Q   VSS  VSS] \
-        [instances MAL nmos $access   WBL  WL  Q    VSS] \
-        [instances MAR nmos $access   WBLB WL  QB   VSS] \
-        [instances MW  nmos $weight   BL   Q   N1   VSS] \
-        [instances MI  nmos $input    N1   IN  N2   VSS] \
-        [instances MU  nmos $unit     N2   VBN VSSC VSS]]
+        [instances MPL pmos $pullup   Q    QB  VDD  WELL] \
+        [instances MPR pmos $pullup   QB   Q   VDD  WELL] \
+        [instances MNL nmos $pulldown Q    QB  VSS  SUB] \
+        [instances MNR nmos $pulldown QB   Q   VSS  SUB] \
+        [instances MAL nmos $access   WBL  WL  Q    SUB] \
+        [instances MAR nmos $access   WBLB WL  QB   SUB] \
+        [instances MW  nmos $weight   BL   Q   N1   SUB] \
+        [instances MI  nmos $input    N1   IN  N2   SUB] \
+        [instances MU  nmos $unit     N2   VBN VSSC SUB] \
+        [tap RNT ntap1 [device $sizes cim_bitcell ntap] VDD WELL] \
+        [tap RPT ptap1 [device $sizes cim_bitcell ptap] VSS SUB]]
     return [dict create ports $bitcell_ports instances $devices]
 }
 

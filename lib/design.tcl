@@ -8,7 +8,7 @@ namespace eval design {
     variable numbers {
         vdd lsb codes vbl bl_window unit_sigma unit_change unit_margin
         off_max switch_width latch_length pullup_width pulldown_width
-        write_margin
+        write_margin ntap_width ntap_length ptap_width ptap_length
     }
     variable lists   {
         corners temps unit_widths unit_lengths unit_segments switch_lengths access_widths

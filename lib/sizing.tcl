@@ -245,5 +245,7 @@ proc sizing::bitcell {design} {
     dict set sizes input    [list w [dict get $switch chosen w] l [dict get $switch chosen l]]
     dict set sizes unit     [list w [dict get $unit chosen w] l [dict get $unit chosen l] \
         segments [dict get $unit chosen segments]]
+    dict set sizes ntap     [list w [dict get $design ntap_width] l [dict get $design ntap_length]]
+    dict set sizes ptap     [list w [dict get $design ptap_width] l [dict get $design ptap_length]]
     return [dict create sizes $sizes unit $unit switch $switch latch $latch]
 }

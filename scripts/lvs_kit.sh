@@ -28,8 +28,20 @@ done
 rm -rf "$folder"
 mkdir -p "$folder"
 
-# The deck reads MOS devices only as M elements, not as xschem's X instances.
-sed 's/^X\(.* sg13_[lh]v_[np]mos \)/M\1/' "$schematic" > "$folder/$cell.cdl"
+# The deck reads MOS devices only as M elements and taps only as R elements
+# with area and perimeter, not as the X instances that xschem writes.
+awk '
+    /^X.* sg13_[lh]v_[np]mos / { sub(/^X/, "M"); print; next }
+    /^X[^ ]* [^ ]* [^ ]* [np]tap1 / {
+        for (i = 5; i <= NF; i++) {
+            split($i, pair, "=")
+            size[pair[1]] = pair[2]
+        }
+        printf "%s %s %s %s A=%.6gp P=%.6gu\n", substr($1, 2), $2, $3, $4, size["w"] * size["l"] * 1e12, 2 * (size["w"] + size["l"]) * 1e6
+        next
+    }
+    { print }
+' "$schematic" > "$folder/$cell.cdl"
 
 # ---------------------------------------------------------------- deck
 start=$(date +%s)

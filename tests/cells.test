@@ -21,6 +21,8 @@ proc ::cells::test::sizes {segments} {
         dict set sizes cim_bitcell $role [dict create w $width l 0.13]
     }
     dict set sizes cim_bitcell unit [dict create w 0.75 l 8 segments $segments]
+    dict set sizes cim_bitcell ntap [dict create w 1.0 l 1.0]
+    dict set sizes cim_bitcell ptap [dict create w 0.78 l 0.78]
     return $sizes
 }
 
@@ -38,7 +40,7 @@ namespace eval ::cells::test {
         set sizes [cells::read_sizes [file join $cases good.tcl]]
         list [dict keys [dict get $sizes cim_bitcell]] \
             [dict get $sizes cim_bitcell pullup] [dict get $sizes cim_bitcell unit]
-    } -result {{pullup pulldown access weight input unit} {w 0.15 l 0.13} {w 0.75 l 8 segments 2}}
+    } -result {{pullup pulldown access weight input unit ntap ptap} {w 0.15 l 0.13} {w 0.75 l 8 segments 2}}
 
     test cells-1.2 {a missing sizes file fails} -body {
         cells::read_sizes [file join $cases absent.tcl]
@@ -64,34 +66,34 @@ namespace eval ::cells::test {
 # ---------------------------------------------------------------- bitcell
 
 namespace eval ::cells::test {
-    test cells-2.1 {a unit source of 2 segments gives 10 devices} -body {
+    test cells-2.1 {a unit source of 2 segments gives 10 devices and 2 taps} -body {
         lmap instance [dict get [cells::bitcell [sizes 2]] instances] {dict get $instance name}
-    } -result {MPL MPR MNL MNR MAL MAR MW MI MU1 MU2}
+    } -result {MPL MPR MNL MNR MAL MAR MW MI MU1 MU2 RNT RPT}
 
     test cells-2.2 {the compute stack runs BL-N1-N2-MU_1-VSSC} -body {
-        lrange [wiring [cells::bitcell [sizes 2]]] 6 end
+        lrange [wiring [cells::bitcell [sizes 2]]] 6 9
     } -result [list \
-        [list MW  {D BL G Q S N1 B VSS}] \
-        [list MI  {D N1 G IN S N2 B VSS}] \
-        [list MU1 {D N2 G VBN S MU_1 B VSS}] \
-        [list MU2 {D MU_1 G VBN S VSSC B VSS}]]
+        [list MW  {D BL G Q S N1 B SUB}] \
+        [list MI  {D N1 G IN S N2 B SUB}] \
+        [list MU1 {D N2 G VBN S MU_1 B SUB}] \
+        [list MU2 {D MU_1 G VBN S VSSC B SUB}]]
 
     test cells-2.3 {a unit source of one device keeps its plain name} -body {
-        lrange [wiring [cells::bitcell [sizes 1]]] 8 end
-    } -result {{MU {D N2 G VBN S VSSC B VSS}}}
+        lrange [wiring [cells::bitcell [sizes 1]]] 8 8
+    } -result {{MU {D N2 G VBN S VSSC B SUB}}}
 
     test cells-2.4 {the latch is cross-coupled and written through its access devices} -body {
         lrange [wiring [cells::bitcell [sizes 2]]] 0 5
     } -result [list \
-        [list MPL {D Q G QB S VDD B VDD}] \
-        [list MPR {D QB G Q S VDD B VDD}] \
-        [list MNL {D Q G QB S VSS B VSS}] \
-        [list MNR {D QB G Q S VSS B VSS}] \
-        [list MAL {D WBL G WL S Q B VSS}] \
-        [list MAR {D WBLB G WL S QB B VSS}]]
+        [list MPL {D Q G QB S VDD B WELL}] \
+        [list MPR {D QB G Q S VDD B WELL}] \
+        [list MNL {D Q G QB S VSS B SUB}] \
+        [list MNR {D QB G Q S VSS B SUB}] \
+        [list MAL {D WBL G WL S Q B SUB}] \
+        [list MAR {D WBLB G WL S QB B SUB}]]
 
     test cells-2.5 {each unit segment has the unit size} -body {
-        lmap instance [lrange [dict get [cells::bitcell [sizes 2]] instances] 8 end] {
+        lmap instance [lrange [dict get [cells::bitcell [sizes 2]] instances] 8 9] {
             dict get $instance props
         }
     } -result {{w 0.75u l 8u ng 1 m 1 model sg13_lv_nmos} {w 0.75u l 8u ng 1 m 1 model sg13_lv_nmos}}
@@ -99,6 +101,12 @@ namespace eval ::cells::test {
     test cells-2.6 {the sizes of the sizes file give the same cell} -body {
         expr {[cells::bitcell [cells::read_sizes [file join $cases good.tcl]]] eq [cells::bitcell [sizes 2]]}
     } -result 1
+
+    test cells-2.8 {the taps tie the well to VDD and the substrate to VSS, sized in metres} -body {
+        lmap instance [lrange [dict get [cells::bitcell [sizes 2]] instances] 10 11] {
+            list [dict get $instance pins] [dict get $instance props]
+        }
+    } -result {{{P VDD M WELL} {w 1e-06 l 1e-06 model ntap1}} {{P VSS M SUB} {w 7.8e-07 l 7.8e-07 model ptap1}}}
 
     test cells-2.7 {sizes without a unit source fail} -body {
         set sizes [sizes 2]

@@ -39,3 +39,9 @@ set design(pullup_width)    0.15
 set design(pulldown_width)  0.3
 set design(access_widths)   {0.3 0.4 0.5 0.6}
 set design(write_margin)    0.1
+
+# ---------------------------------------------------------------- taps
+set design(ntap_width)      1.0
+set design(ntap_length)     1.0
+set design(ptap_width)      0.78
+set design(ptap_length)     0.78

@@ -16,3 +16,9 @@ dict set sizes cim_bitcell input    l        0.13
 dict set sizes cim_bitcell unit     w        0.75
 dict set sizes cim_bitcell unit     l        8
 dict set sizes cim_bitcell unit     segments 2
+
+# taps
+dict set sizes cim_bitcell ntap     w        1.0
+dict set sizes cim_bitcell ntap     l        1.0
+dict set sizes cim_bitcell ptap     w        0.78
+dict set sizes cim_bitcell ptap     l        0.78
