@@ -27,3 +27,13 @@ The second review of the plan gave six cases, found by reading. Each is listed b
 | 4 | The supply-range check can miss read-out failure at 1.14 V and never runs 1.26 V. | not built yet; the crossing study's pending reason lists the added runs |
 | 5 | The write patterns cannot tell apart cells whose indices differ by an even number. | not built yet; the write_read row's pending reason asks for the index-bit patterns |
 | 6 | No row checks that weights survive power-down. | not built yet; the write_read row's pending reason asks for 5 us of power-down between write and read |
+
+## 3. Run times
+
+The times below were taken on the 8-core machine of this project on one run each, and core-minutes are user plus system time.
+
+| Run | Wall time | Core time |
+|---|---|---|
+| one bitcell bench on the extracted cell, tt, 27 C (ngspice's own count) | 4.7 s | 4.7 s |
+| `signoff run signoff/cim_column.toml`, whole, with 55 bench runs and one fault | 52 s | 4.6 core-min |
+| `trumirrorsizer size designs/cim_column.tcl` | 30 s | 2.3 core-min |
