@@ -13,6 +13,25 @@ namespace eval ::design::test {
     package require trumirror::design
 
     variable default [file join $root designs cim_column.tcl]
+    variable folder  [file join $root build tests design]
+}
+
+# ---------------------------------------------------------------- variants
+# Each case holds only the lines that it changes, laid over the default design.
+proc ::design::test::variant {name} {
+    variable default
+    variable cases
+    variable folder
+    file mkdir $folder
+    set path [file join $folder $name]
+    set output [open $path w]
+    foreach part [list $default [file join $cases $name]] {
+        set input [open $part]
+        puts $output [read $input]
+        close $input
+    }
+    close $output
+    return $path
 }
 
 # ---------------------------------------------------------------- default design
@@ -44,40 +63,40 @@ namespace eval ::design::test {
     } -returnCodes error -match glob -result {design file *absent.tcl does not exist}
 
     test design-2.2 {a garbled supply voltage fails} -body {
-        design::read [file join $cases vdd_garbled.tcl]
+        design::read [variant vdd_garbled.tcl]
     } -returnCodes error -match glob -result {design file *vdd_garbled.tcl: design(vdd) is not a number: '1.2x'}
 
     test design-2.3 {a missing LSB current fails} -body {
-        design::read [file join $cases lsb_missing.tcl]
+        design::read [variant lsb_missing.tcl]
     } -returnCodes error -match glob -result {design file *lsb_missing.tcl: design(lsb) is missing}
 
     test design-2.4 {the kit name nokit fails} -body {
-        design::read [file join $cases kit_nokit.tcl]
+        design::read [variant kit_nokit.tcl]
     } -returnCodes error -match glob \
         -result {design file *kit_nokit.tcl: kit 'nokit' is not supported, only ihp-sg13g2}
 
     test design-2.5 {a unit length of 10 um fails} -body {
-        design::read [file join $cases length_ten.tcl]
+        design::read [variant length_ten.tcl]
     } -returnCodes error -match glob \
         -result {design file *length_ten.tcl: length 10 um lies outside the kit's model range of 0 to 10.0 um}
 
     test design-2.6 {a latch length of 12 um fails} -body {
-        design::read [file join $cases latch_long.tcl]
+        design::read [variant latch_long.tcl]
     } -returnCodes error -match glob \
         -result {design file *latch_long.tcl: length 12 um lies outside the kit's model range of 0 to 10.0 um}
 
     test design-2.7 {a fractional segment count fails} -body {
-        design::read [file join $cases segments_fraction.tcl]
+        design::read [variant segments_fraction.tcl]
     } -returnCodes error -match glob \
         -result {design file *segments_fraction.tcl: design(unit_segments) holds '2.5', which is no whole number of devices}
 
     test design-2.8 {a bitline window above the supply fails} -body {
-        design::read [file join $cases window_above.tcl]
+        design::read [variant window_above.tcl]
     } -returnCodes error -match glob \
         -result {design file *window_above.tcl: the bitline window lies outside the supply}
 
     test design-2.9 {a bitline window below ground fails} -body {
-        design::read [file join $cases window_below.tcl]
+        design::read [variant window_below.tcl]
     } -returnCodes error -match glob \
         -result {design file *window_below.tcl: the bitline window lies outside the supply}
 }
