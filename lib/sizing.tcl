@@ -155,6 +155,7 @@ proc sizing::switches {design} {
 # ---------------------------------------------------------------- latch
 # Writing a 0 pulls Q through the access device against the pull-up. Q must
 # fall below the trip point of the other inverter, less the write margin.
+# Writing a 1 is the same contest on QB.
 # Both levels are the crossings of single-device currents on a 20 mV grid.
 proc sizing::latch {design} {
     variable step

@@ -15,23 +15,20 @@ namespace eval ::predictions::test {
     variable runs $::ngspice::runs
     set ::ngspice::runs [file join $root build runs tests predictions]
 
-    # The default design narrowed to the sizes that the size step picks. The
-    # unit source needs tt at 27 C for its mismatch, so it is checked there.
-    # The switch and the latch are checked at ff and 125 C, their worst case.
+    # The default design narrowed to the sizes that the size step picks, and
+    # to the widest access device for the sense of the margin. The unit source
+    # needs tt at 27 C for its mismatch, so it is checked there. The switch
+    # and the latch are checked at ff and 125 C, their worst case.
     variable design [design::read [file join $root designs cim_column.tcl]]
-    variable typical [dict merge $design {
-        corners        {tt}
-        temps          {27}
+    variable chosen {
         unit_widths    {0.75}
         unit_lengths   {8}
         unit_segments  {2}
-    }]
-    variable worst [dict merge $design {
-        corners        {ff}
-        temps          {125}
         switch_lengths {0.13}
         access_widths  {0.3 0.6}
-    }]
+    }
+    variable typical [dict merge $design $chosen {corners {tt} temps {27}}]
+    variable worst   [dict merge $design $chosen {corners {ff} temps {125}}]
 }
 
 # ---------------------------------------------------------------- helpers
