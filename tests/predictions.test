@@ -99,8 +99,8 @@ proc ::predictions::test::stack_deck {design switch unit} {
     set low    [expr {$vbl - $window}]
     set high   [expr {$vbl + $window}]
     set half   [expr {$vdd / 2.0}]
-    lassign $switch switch_w switch_l
-    lassign $unit   unit_w unit_l segments
+    lassign $switch switch_width switch_length
+    lassign $unit   unit_width unit_length segments
     set nmos sg13_lv_nmos
 
     set lines [list "unit stack and switches at $corner, $temp C" \
@@ -109,19 +109,19 @@ proc ::predictions::test::stack_deck {design switch unit} {
     # bias copy
     lappend lines "ireference vdd reference $lsb" \
         "bservo bias 0 v = $half + $half * tanh(1000 * (v(reference) - $vbl))"
-    lappend lines {*}[series copy reference bias 0 0 $nmos $unit_w $unit_l $segments]
+    lappend lines {*}[series copy reference bias 0 0 $nmos $unit_width $unit_length $segments]
 
     # off stack
     lappend lines "vleak leak 0 $high"
-    lappend lines {*}[series offweight leak    0    offmid  0 $nmos $switch_w $switch_l 1]
-    lappend lines {*}[series offinput  offmid  vdd  offunit 0 $nmos $switch_w $switch_l 1]
-    lappend lines {*}[series offunit   offunit bias 0       0 $nmos $unit_w   $unit_l   $segments]
+    lappend lines {*}[series offweight leak    0    offmid  0 $nmos $switch_width $switch_length 1]
+    lappend lines {*}[series offinput  offmid  vdd  offunit 0 $nmos $switch_width $switch_length 1]
+    lappend lines {*}[series offunit   offunit bias 0       0 $nmos $unit_width   $unit_length   $segments]
 
     # on stack
     lappend lines "vbitline bitline 0 $vbl"
-    lappend lines {*}[series onweight bitline vdd onmid  0 $nmos $switch_w $switch_l 1]
-    lappend lines {*}[series oninput  onmid   vdd onunit 0 $nmos $switch_w $switch_l 1]
-    lappend lines {*}[series onunit   onunit  bias 0     0 $nmos $unit_w   $unit_l   $segments]
+    lappend lines {*}[series onweight bitline vdd onmid  0 $nmos $switch_width $switch_length 1]
+    lappend lines {*}[series oninput  onmid   vdd onunit 0 $nmos $switch_width $switch_length 1]
+    lappend lines {*}[series onunit   onunit  bias 0     0 $nmos $unit_width   $unit_length   $segments]
 
     set control [list .control op {*}[prints {bias v(bias) leakage -i(vleak)}] \
         "dc vbitline $low $high [expr {2 * $window}]" \
@@ -133,7 +133,7 @@ proc ::predictions::test::stack_deck {design switch unit} {
 # Each prediction and each circuit is run once, on first use, so that a
 # failed run shows in the tests that need it.
 
-proc ::predictions::test::latch {} {
+proc ::predictions::test::latch_prediction {} {
     variable worst
     variable latch
     if {![info exists latch]} {
@@ -151,7 +151,7 @@ proc ::predictions::test::latch_run {} {
     return $latch_run
 }
 
-proc ::predictions::test::switch {} {
+proc ::predictions::test::switch_prediction {} {
     variable worst
     variable switch
     if {![info exists switch]} {
@@ -160,7 +160,7 @@ proc ::predictions::test::switch {} {
     return $switch
 }
 
-proc ::predictions::test::unit {} {
+proc ::predictions::test::unit_prediction {} {
     variable typical
     variable unit
     if {![info exists unit]} {
@@ -169,7 +169,7 @@ proc ::predictions::test::unit {} {
     return $unit
 }
 
-# Both decks take the switch and unit sizes of the design lists.
+# The stack decks take their sizes from the narrowed design lists.
 proc ::predictions::test::stack_run {which} {
     variable typical
     variable worst
@@ -186,7 +186,7 @@ proc ::predictions::test::stack_run {which} {
 
 # Predicted trip point, written level and margin of one access width
 proc ::predictions::test::predicted {width} {
-    foreach row [dict get [latch] candidates] {
+    foreach row [dict get [latch_prediction] candidates] {
         if {[dict get $row w] == $width} {
             lassign [lindex [dict get $row levels] 0] condition trip write
             return [list $trip $write [dict get $row margin]]
@@ -238,7 +238,7 @@ namespace eval ::predictions::test {
     } -result 1
 
     test predictions-1.6 {the predicted levels are those of the checked condition} -body {
-        lmap row [dict get [latch] candidates] {lindex [dict get $row levels] 0 0}
+        lmap row [dict get [latch_prediction] candidates] {lindex [dict get $row levels] 0 0}
     } -result {{ff 125} {ff 125}}
 }
 
@@ -250,11 +250,11 @@ namespace eval ::predictions::test {
     } -result 1
 
     test predictions-2.2 {the off stack leaks within 30% of the predicted single switch} -body {
-        expr {[relative [dict get [stack_run worst] leakage] [dict get [switch] leakage]] < 0.3}
+        expr {[relative [dict get [stack_run worst] leakage] [dict get [switch_prediction] leakage]] < 0.3}
     } -result 1
 
     test predictions-2.3 {the off stack leaks within a decade of the predicted single switch} -body {
-        expr {abs(log10([dict get [stack_run worst] leakage] / [dict get [switch] leakage])) < 1}
+        expr {abs(log10([dict get [stack_run worst] leakage] / [dict get [switch_prediction] leakage])) < 1}
     } -result 1
 }
 
@@ -262,7 +262,7 @@ namespace eval ::predictions::test {
 
 namespace eval ::predictions::test {
     test predictions-3.1 {the servo biases the stack near the predicted gate voltage} -body {
-        expr {abs([dict get [stack_run typical] bias] - [lindex [dict get [unit] vgs] 0]) < 2e-3}
+        expr {abs([dict get [stack_run typical] bias] - [lindex [dict get [unit_prediction] vgs] 0]) < 2e-3}
     } -result 1
 
     test predictions-3.2 {the cell stack draws more current at the top of the window} -body {
@@ -274,7 +274,7 @@ namespace eval ::predictions::test {
         variable typical
         set figures [stack_run typical]
         set change [expr {([dict get $figures high] - [dict get $figures low]) / [dict get $typical lsb]}]
-        expr {[relative $change [dict get [unit] change]] < 0.3}
+        expr {[relative $change [dict get [unit_prediction] change]] < 0.3}
     } -result 1
 }
 
