@@ -5,6 +5,7 @@
 DESIGN   ?= designs/cim_column.tcl
 CONFIG   ?= signoff/cim_column.toml
 CELLS    := cim_bitcell
+STACKS   := cim_bitcell_stack
 SIZES    := build/sizes/cim_column.tcl
 KLAYOUT  ?= klayout
 XSCHEM   ?= xschem
@@ -27,9 +28,12 @@ $(SIZES): $(DESIGN) trumirrorsizer lib/design.tcl lib/ngspice.tcl lib/oppoint.tc
 	$(TCLSH) trumirrorsizer size $(DESIGN)
 
 # ---------------------------------------------------------------- schematics
-netlists: $(CELLS:%=build/netlists/%.spice)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) $(STACKS:%=build/netlists/%.spice)
 
-build/netlists/%.spice: $(SIZES) lib/cells.tcl lib/xschem.tcl
+netlists: $(NETLISTS)
+
+# One run writes every netlist, so they are one grouped target.
+$(NETLISTS) &: $(SIZES) lib/cells.tcl lib/xschem.tcl
 	$(TCLSH) trumirrorsizer schematics
 
 benches: benches/cim_bitcell.spice
@@ -38,11 +42,15 @@ benches/cim_bitcell.spice: $(SIZES) $(DESIGN) lib/cells.tcl lib/xschem.tcl
 	$(TCLSH) trumirrorsizer benches $(DESIGN)
 
 # ---------------------------------------------------------------- layout
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) $(STACKS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/common.py $(SIZES)
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/$*.py -rd sizes=$(SIZES) -rd output=$@
+
+build/gds/cim_bitcell_stack.gds: layout/cim_bitcell_stack.py layout/common.py build/gds/cim_bitcell.gds
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/cim_bitcell_stack.py -rd cell=build/gds/cim_bitcell.gds -rd output=$@
 
 # ---------------------------------------------------------------- kit LVS
 LVS_KIT    := scripts/lvs_kit.sh

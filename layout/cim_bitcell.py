@@ -315,6 +315,12 @@ x_pullup = strips(mpr)[1].center().x
 canvas.rect("Metal2", box(x_vdd, row_y - rules["Mn_a"] / 2, x_pullup, row_y + rules["Mn_a"] / 2))
 canvas.rect("NWell", box(nwell_left, 0, nwell_right, height))
 
+# The tap's nBuLay runs the cell's full height. The deck grows nBuLay under
+# a well as tall as a stack's, and the taps' own nBuLay would leave NBL.b
+# notches against it.
+buried = ntap.bbox("nBuLay")
+canvas.rect("nBuLay", box(buried.left, 0, buried.right, height))
+
 # ---------------------------------------------------------------- rails and lines
 for x, name in rails:
     canvas.pin("Metal2", canvas.rect("Metal2", box(x - RAIL / 2, 0, x + RAIL / 2, height)), name)

@@ -18,6 +18,8 @@ namespace eval cells {
         {VSS  inout}
     }
     variable bitcell_roles {pullup pulldown access weight input unit ntap ptap}
+    variable bitcell_lines {WL IN}
+    variable stack_rows    16
 }
 
 # ---------------------------------------------------------------- sizes
@@ -101,6 +103,40 @@ proc cells::bitcell {sizes} {
         [tap RNT ntap1 [device $sizes cim_bitcell ntap] VDD WELL] \
         [tap RPT ptap1 [device $sizes cim_bitcell ptap] VSS SUB]]
     return [dict create ports $bitcell_ports instances $devices]
+}
+
+# ---------------------------------------------------------------- bitcell stack
+# The cells of the stack share every port but WL and IN, which each row has
+# to itself.
+proc cells::bitcell_stack {} {
+    variable bitcell_ports
+    variable bitcell_lines
+    variable stack_rows
+    set shared {}
+    set rows {}
+    foreach port $bitcell_ports {
+        lassign $port name direction
+        if {$name ni $bitcell_lines} {
+            lappend shared [list $name $direction]
+        }
+    }
+    foreach line $bitcell_lines {
+        set direction [lindex [lsearch -inline -index 0 $bitcell_ports $line] 1]
+        for {set row 0} {$row < $stack_rows} {incr row} {
+            lappend rows [list $line$row $direction]
+        }
+    }
+
+    set instances {}
+    for {set row 0} {$row < $stack_rows} {incr row} {
+        set pins {}
+        foreach port $bitcell_ports {
+            set name [lindex $port 0]
+            lappend pins $name [expr {$name in $bitcell_lines ? "$name$row" : $name}]
+        }
+        lappend instances [dict create name x$row symbol cim_bitcell.sym props {} pins $pins]
+    }
+    return [dict create ports [concat $shared $rows] instances $instances]
 }
 
 # ---------------------------------------------------------------- bitcell bench

@@ -80,6 +80,7 @@ proc oppoint::deck {corner temp points} {
         }
 
         # A stack's gm is its twin's current 1 mV further on, less its own.
+        # Its gds, cgg, vth and vdss stay those of its drain-end device.
         if {$segments > 1} {
             lappend search "let shifted = signed + $sign * $step" "set twin$index = \"\$&shifted\""
             lappend alters "alter vgatet$index dc = \$twin$index"

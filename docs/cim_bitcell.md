@@ -50,4 +50,4 @@ The off-current limit gives the 16 off stacks of a column at code 0 a fifth of t
 
 ## 5. Checks
 
-The cell passes signoff's drc, lvs and pex, and the kit's KLayout LVS deck through `make lvs-kit`. The fault metal_spacing draws the latch's Q and QB tracks 10 nm under the Metal1 spacing rule, and drc catches it. A stack of 16 cells was checked once with the kit's run_drc.py in flat mode without density rules, which found no violation; that check is not part of CI.
+The cell passes signoff's drc, lvs and pex, and the kit's KLayout LVS deck through `make lvs-kit`. The fault metal_spacing draws the latch's Q and QB tracks 10 nm under the Metal1 spacing rule, and drc catches it. The cell cim_bitcell_stack, 16 cells stacked at the cell's height with their vertical lines and the n-well tap's nBuLay joined from cell to cell, passes signoff's drc, lvs and pex in CI.
