@@ -9,6 +9,7 @@ The first product is the block cim_column: 16 one-bit cells that each sink 1 uA 
 | Cell | State | Datasheet |
 |---|---|---|
 | cim_bitcell | sized, schematic, layout, bench | docs/cim_bitcell.md |
+| cim_bitcell_stack | 16 cim_bitcell stacked, a check of the tiling | docs/cim_bitcell.md |
 | si_pair, cim_readout, cim_column | not built yet | |
 
 ## 2. Set-up

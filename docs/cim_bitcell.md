@@ -50,4 +50,4 @@ The off-current limit gives the 16 off stacks of a column at code 0 a fifth of t
 
 ## 5. Checks
 
-The cell passes signoff's drc, lvs and pex, and the kit's KLayout LVS deck through `make lvs-kit`. The fault metal_spacing draws the latch's Q and QB tracks 10 nm under the Metal1 spacing rule, and drc catches it. The cell cim_bitcell_stack, 16 cells stacked at the cell's height with their vertical lines and the n-well tap's nBuLay joined from cell to cell, passes signoff's drc, lvs and pex in CI.
+The cell passes signoff's drc, lvs and pex, and the kit's KLayout LVS deck through `make lvs-kit`. The fault metal_spacing draws the latch's Q and QB tracks 10 nm under the Metal1 spacing rule, and drc catches it. The cell cim_bitcell_stack, 16 cells stacked at the cell's height with their vertical lines and the n-well tap's nBuLay joined from cell to cell, passes signoff's drc, lvs and pex in CI. The kit's LVS deck does not match the stack yet, because it sees the 16 joined n-well taps as one tap where the schematic has one well in each cell; the case lvs_kit-1.1 stays in the test suite and is listed as a miss in signoff/pending.

@@ -35,5 +35,6 @@ The times below were taken on the 8-core machine of this project on one run each
 | Run | Wall time | Core time |
 |---|---|---|
 | one bitcell bench on the extracted cell, tt, 27 C (ngspice's own count) | 4.7 s | 4.7 s |
-| `signoff run signoff/cim_column.toml`, whole, with 55 bench runs and one fault | 52 s | 4.6 core-min |
+| `signoff run signoff/cim_column.toml`, whole, with two cells, 49 bench runs and one fault | 53 s | 4.5 core-min |
+| .ci/run on a fresh clone, all stages | 2 min 9 s | 7.7 core-min |
 | `trumirrorsizer size designs/cim_column.tcl` | 30 s | 2.3 core-min |
