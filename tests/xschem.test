@@ -24,9 +24,13 @@ namespace eval ::xschem::test {
     set ::env(HOME) [file join $scratch home]
     file mkdir $::env(HOME)
 
+    # The bitcell as the tool builds it from a sizes file written here.
+    package require trumirror::cells
     variable ports
     variable instances
-    source [file join $cases cim_bitcell.tcl]
+    set bitcell [cells::bitcell [cells::read_sizes [file join [file dirname $cases] sizes good.tcl]]]
+    set ports     [dict get $bitcell ports]
+    set instances [dict get $bitcell instances]
 }
 
 # ---------------------------------------------------------------- helpers
@@ -130,7 +134,7 @@ namespace eval ::xschem::test {
         list [expr {[devices $netlist] eq [devices $reference]}] \
             [expr {[subcktLine $netlist] eq [subcktLine $reference]}] \
             [llength [dict keys [devices $netlist]]]
-    } -result {1 1 9}
+    } -result {1 1 12}
 
     test xschem-2.2 {the schematic carries the banner text} -body {
         lsearch -inline -glob [lines [bitcell]] {T *}

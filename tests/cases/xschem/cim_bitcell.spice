@@ -2,13 +2,16 @@
 * cim_bitcell.spice  reference netlist of the one-bit CIM cell
 * ==========================================================================
 .subckt cim_bitcell BL VSSC VBN WBL WBLB WL IN VDD VSS
-XMPL Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XMPR QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XMNL Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMNR QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMAL WBL WL Q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMAR WBLB WL QB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMW BL Q N1 VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
-XMI N1 IN N2 VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
-XMU N2 VBN VSSC VSS sg13_lv_nmos w=1u l=20u ng=1 m=1
+XMPL Q QB VDD WELL sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMPR QB Q VDD WELL sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMNL Q QB VSS SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMNR QB Q VSS SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMAL WBL WL Q SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMAR WBLB WL QB SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMW BL Q N1 SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMI N1 IN N2 SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMU1 N2 VBN MU_1 SUB sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XMU2 MU_1 VBN VSSC SUB sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XRNT VDD WELL ntap1 R=196 w=1e-06 l=1e-06
+XRPT VSS SUB ptap1 R=262.8 w=7.8e-07 l=7.8e-07
 .ends
