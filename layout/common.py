@@ -133,7 +133,17 @@ def box(left, bottom, right, top):
     return pya.DBox(snap(left), snap(bottom), snap(right), snap(top))
 
 
-class Shapes:
+class Boxes:
+    """Boxes by layer name."""
+
+    def bbox(self, name):
+        result = pya.DBox()
+        for item in self.layers.get(name, []):
+            result += item
+        return result
+
+
+class Shapes(Boxes):
     """Boxes of one PCell variant by layer name, in a given orientation."""
 
     def __init__(self, layout, cell, rotation=0):
@@ -153,24 +163,12 @@ class Shapes:
             if boxes:
                 self.layers[name] = boxes
 
-    def bbox(self, name):
-        result = pya.DBox()
-        for item in self.layers.get(name, []):
-            result += item
-        return result
 
-
-class Placed:
+class Placed(Boxes):
     """A placed PCell: its boxes by layer name in top-cell coordinates."""
 
     def __init__(self, shapes, shift):
         self.layers = {name: [item.moved(shift) for item in boxes] for name, boxes in shapes.layers.items()}
-
-    def bbox(self, name):
-        result = pya.DBox()
-        for item in self.layers.get(name, []):
-            result += item
-        return result
 
 
 class Canvas:
