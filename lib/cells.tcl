@@ -20,6 +20,49 @@ namespace eval cells {
     variable bitcell_roles {pullup pulldown access weight input unit ntap ptap}
     variable bitcell_lines {WL IN}
     variable stack_rows    16
+
+    # Places on the bitcell's sheet as x, y, rotation and flip. The latch
+    # sits on the left and the compute stack in a column on the right, each
+    # unit segment a row below MI. Ports stand on the edges named.
+    variable bitcell_places {
+        MPL {   0 -160 0 1}
+        MNL {   0   40 0 1}
+        MPR { 200 -160 0 0}
+        MNR { 200   40 0 0}
+        MAL {-160  -60 0 1}
+        MAR { 360  -60 0 0}
+        MW  { 560   80 0 0}
+        MI  { 560  180 0 0}
+        RNT { 100 -260 2 0}
+        RPT { 100  150 0 0}
+    }
+    variable bitcell_edges {
+        BL   { 580 top}
+        VSSC { 580 bottom}
+        VBN  { 520 bottom}
+        WBL  {-140 left}
+        WBLB { 380 top}
+        WL   {-320 left}
+        IN   { 470 bottom}
+        VDD  {  40 top}
+        VSS  {  60 bottom}
+    }
+    variable unit_pitch    100
+
+    # The stack's rows run down a column. Each row's WL and IN enter on the
+    # left edge at their pins, the shared lines on the top and bottom edges
+    # where their trunks run.
+    variable stack_pitch   320
+    variable stack_lines   {WL 20 IN 40}
+    variable stack_edges {
+        BL   { 140 top}
+        VDD  { 100 top}
+        VBN  {-110 top}
+        WBL  {-130 top}
+        WBLB {-150 top}
+        VSSC { 160 bottom}
+        VSS  { 120 bottom}
+    }
 }
 
 # ---------------------------------------------------------------- sizes
@@ -38,7 +81,7 @@ proc cells::read_sizes {path} {
         if {[string trim $line] eq "" || [string match "#*" [string trim $line]]} {
             continue
         }
-        if {![regexp {^dict set sizes (\S+)\s+(\S+)\s+(w|l|segments)\s+(\S+)$} [string trim $line] -> cell role key value]
+        if {![regexp {^dict set sizes (\S+)\s+(\S+)\s+(w|l|segments|ng|m)\s+(\S+)$} [string trim $line] -> cell role key value]
             || ![string is double -strict $value] || $value <= 0} {
             error "sizes file $path, line $number is not a size: $line"
         }
@@ -102,7 +145,48 @@ proc cells::bitcell {sizes} {
         [instances MU  nmos $unit     N2   VBN VSSC SUB] \
         [tap RNT ntap1 [device $sizes cim_bitcell ntap] VDD WELL] \
         [tap RPT ptap1 [device $sizes cim_bitcell ptap] VSS SUB]]
-    return [dict create ports $bitcell_ports instances $devices]
+    return [bitcell_sheet $devices]
+}
+
+# The bottom edge lies below the last unit segment.
+proc cells::bitcell_sheet {devices} {
+    variable bitcell_ports
+    variable bitcell_places
+    variable bitcell_edges
+    variable unit_pitch
+
+    set places $bitcell_places
+    lassign [dict get $places MI] x y
+    foreach device $devices {
+        set name [dict get $device name]
+        if {[string match MU* $name]} {
+            incr y $unit_pitch
+            dict set places $name [list $x $y 0 0]
+        }
+    }
+    set sides [dict create left -320 top -420 bottom [expr {$y + 180}]]
+
+    set placed {}
+    foreach device $devices {
+        set name [dict get $device name]
+        if {![dict exists $places $name]} {
+            error "the bitcell sheet has no place for $name"
+        }
+        lassign [dict get $places $name] x y rotation flip
+        lappend placed [dict merge $device [dict create at [list $x $y] orient [list $rotation $flip]]]
+    }
+    set ports {}
+    foreach port $bitcell_ports {
+        lassign $port name direction
+        lassign [dict get $bitcell_edges $name] along side
+        set edge [dict get $sides $side]
+        if {$side eq "left"} {
+            lappend ports [list $name $direction $edge $along]
+        } else {
+            lappend ports [list $name $direction $along $edge]
+        }
+    }
+    return [dict create ports $ports instances $placed]
 }
 
 # ---------------------------------------------------------------- bitcell stack
@@ -112,6 +196,7 @@ proc cells::bitcell_stack {} {
     variable bitcell_ports
     variable bitcell_lines
     variable stack_rows
+    variable stack_pitch
     set shared {}
     set rows {}
     foreach port $bitcell_ports {
@@ -134,9 +219,33 @@ proc cells::bitcell_stack {} {
             set name [lindex $port 0]
             lappend pins $name [expr {$name in $bitcell_lines ? "$name$row" : $name}]
         }
-        lappend instances [dict create name x$row symbol cim_bitcell.sym props {} pins $pins]
+        lappend instances [dict create name x$row symbol cim_bitcell.sym props {} pins $pins \
+            at [list 0 [expr {$row * $stack_pitch}]] orient {0 0}]
     }
-    return [dict create ports [concat $shared $rows] instances $instances]
+    return [dict create ports [stack_sheet [concat $shared $rows]] instances $instances]
+}
+
+proc cells::stack_sheet {ports} {
+    variable stack_rows
+    variable stack_pitch
+    variable stack_edges
+    variable stack_lines
+
+    set bottom [expr {($stack_rows - 1) * $stack_pitch + 250}]
+    set result {}
+    foreach port $ports {
+        lassign $port name direction
+        if {[dict exists $stack_edges $name]} {
+            lassign [dict get $stack_edges $name] x side
+            set y [expr {$side eq "top" ? -250 : $bottom}]
+        } else {
+            regexp {^(\D+)(\d+)$} $name -> line row
+            set x -300
+            set y [expr {$row * $stack_pitch + [dict get $stack_lines $line]}]
+        }
+        lappend result [list $name $direction $x $y]
+    }
+    return $result
 }
 
 # ---------------------------------------------------------------- bitcell bench

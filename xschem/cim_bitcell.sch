@@ -4,69 +4,109 @@ K {}
 V {}
 S {}
 E {}
-T {written by trumirrorsizer schematics, do not edit} -400 -200 0 0 0.4 0.4 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=BL}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSSC}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=VBN}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=WBL}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=WBLB}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=WL}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=IN}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=VDD}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPL w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=Q}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=QB}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=WELL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 0 0 0 {name=MPR w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos}
-C {lab_pin.sym} 300 30 0 1 {name=l5 lab=QB}
-C {lab_pin.sym} 260 0 0 0 {name=l6 lab=Q}
-C {lab_pin.sym} 300 -30 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 300 0 0 1 {name=l8 lab=WELL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=MNL w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 580 -30 0 1 {name=l9 lab=Q}
-C {lab_pin.sym} 540 0 0 0 {name=l10 lab=QB}
-C {lab_pin.sym} 580 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 580 0 0 1 {name=l12 lab=SUB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MNR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 860 -30 0 1 {name=l13 lab=QB}
-C {lab_pin.sym} 820 0 0 0 {name=l14 lab=Q}
-C {lab_pin.sym} 860 30 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 860 0 0 1 {name=l16 lab=SUB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MAL w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 20 170 0 1 {name=l17 lab=WBL}
-C {lab_pin.sym} -20 200 0 0 {name=l18 lab=WL}
-C {lab_pin.sym} 20 230 0 1 {name=l19 lab=Q}
-C {lab_pin.sym} 20 200 0 1 {name=l20 lab=SUB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 200 0 0 {name=MAR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 300 170 0 1 {name=l21 lab=WBLB}
-C {lab_pin.sym} 260 200 0 0 {name=l22 lab=WL}
-C {lab_pin.sym} 300 230 0 1 {name=l23 lab=QB}
-C {lab_pin.sym} 300 200 0 1 {name=l24 lab=SUB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=MW w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 580 170 0 1 {name=l25 lab=BL}
-C {lab_pin.sym} 540 200 0 0 {name=l26 lab=Q}
-C {lab_pin.sym} 580 230 0 1 {name=l27 lab=N1}
-C {lab_pin.sym} 580 200 0 1 {name=l28 lab=SUB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MI w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 860 170 0 1 {name=l29 lab=N1}
-C {lab_pin.sym} 820 200 0 0 {name=l30 lab=IN}
-C {lab_pin.sym} 860 230 0 1 {name=l31 lab=N2}
-C {lab_pin.sym} 860 200 0 1 {name=l32 lab=SUB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MU1 w=0.75u l=8u ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 20 370 0 1 {name=l33 lab=N2}
-C {lab_pin.sym} -20 400 0 0 {name=l34 lab=VBN}
-C {lab_pin.sym} 20 430 0 1 {name=l35 lab=MU_1}
-C {lab_pin.sym} 20 400 0 1 {name=l36 lab=SUB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 400 0 0 {name=MU2 w=0.75u l=8u ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 300 370 0 1 {name=l37 lab=MU_1}
-C {lab_pin.sym} 260 400 0 0 {name=l38 lab=VBN}
-C {lab_pin.sym} 300 430 0 1 {name=l39 lab=VSSC}
-C {lab_pin.sym} 300 400 0 1 {name=l40 lab=SUB}
-C {sg13g2_pr/ntap1.sym} 560 400 0 0 {name=RNT w=1e-06 l=1e-06 model=ntap1}
-C {lab_pin.sym} 560 370 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 560 430 0 0 {name=l42 lab=WELL}
-C {sg13g2_pr/ptap1.sym} 840 400 0 0 {name=RPT w=7.8e-07 l=7.8e-07 model=ptap1}
-C {lab_pin.sym} 840 370 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 840 430 0 0 {name=l44 lab=SUB}
+T {written by trumirrorsizer schematics, do not edit} -340 660 0 0 0.4 0.4 {}
+C {iopin.sym} 580 -420 3 0 {name=p1 lab=BL}
+C {iopin.sym} 580 560 1 0 {name=p2 lab=VSSC}
+C {ipin.sym} 520 560 3 0 {name=p3 lab=VBN}
+C {ipin.sym} -320 -140 0 0 {name=p4 lab=WBL}
+C {ipin.sym} 380 -420 1 0 {name=p5 lab=WBLB}
+C {ipin.sym} -320 -320 0 0 {name=p6 lab=WL}
+C {ipin.sym} 470 560 3 0 {name=p7 lab=IN}
+C {iopin.sym} 40 -420 3 0 {name=p8 lab=VDD}
+C {iopin.sym} 60 560 1 0 {name=p9 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 1 {name=MPL w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -160 0 0 {name=MPR w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 1 {name=MNL w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 40 0 0 {name=MNR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -60 0 1 {name=MAL w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -60 0 0 {name=MAR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 80 0 0 {name=MW w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 180 0 0 {name=MI w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 280 0 0 {name=MU1 w=0.75u l=8u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 380 0 0 {name=MU2 w=0.75u l=8u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/ntap1.sym} 100 -260 2 0 {name=RNT w=1e-06 l=1e-06 model=ntap1}
+C {sg13g2_pr/ptap1.sym} 100 150 0 0 {name=RPT w=7.8e-07 l=7.8e-07 model=ptap1}
+N 580 -420 580 50 {lab=BL}
+N 470 180 540 180 {lab=IN}
+N 470 180 470 560 {lab=IN}
+N 580 310 580 350 {lab=MU_1}
+N 580 110 580 150 {lab=N1}
+N 580 210 580 250 {lab=N2}
+N 160 -160 180 -160 {lab=Q}
+N -180 0 -20 0 {lab=Q}
+N -20 0 160 0 {lab=Q}
+N 160 0 520 0 {lab=Q}
+N 160 40 180 40 {lab=Q}
+N 520 80 540 80 {lab=Q}
+N -180 -30 -180 0 {lab=Q}
+N -20 -130 -20 0 {lab=Q}
+N -20 0 -20 10 {lab=Q}
+N 160 -160 160 0 {lab=Q}
+N 160 0 160 40 {lab=Q}
+N 520 0 520 80 {lab=Q}
+N 20 -160 40 -160 {lab=QB}
+N 40 -20 220 -20 {lab=QB}
+N 220 -20 380 -20 {lab=QB}
+N 20 40 40 40 {lab=QB}
+N 40 -160 40 -20 {lab=QB}
+N 40 -20 40 40 {lab=QB}
+N 220 -130 220 -20 {lab=QB}
+N 220 -20 220 10 {lab=QB}
+N 380 -30 380 -20 {lab=QB}
+N -200 -60 -180 -60 {lab=SUB}
+N 380 -60 400 -60 {lab=SUB}
+N -40 40 -20 40 {lab=SUB}
+N 220 40 240 40 {lab=SUB}
+N 580 80 600 80 {lab=SUB}
+N 580 180 600 180 {lab=SUB}
+N -200 220 -40 220 {lab=SUB}
+N -40 220 100 220 {lab=SUB}
+N 100 220 240 220 {lab=SUB}
+N 240 220 400 220 {lab=SUB}
+N 400 220 600 220 {lab=SUB}
+N 580 280 600 280 {lab=SUB}
+N 580 380 600 380 {lab=SUB}
+N -200 -60 -200 220 {lab=SUB}
+N -40 40 -40 220 {lab=SUB}
+N 100 180 100 220 {lab=SUB}
+N 240 40 240 220 {lab=SUB}
+N 400 -60 400 220 {lab=SUB}
+N 600 80 600 180 {lab=SUB}
+N 600 180 600 220 {lab=SUB}
+N 600 220 600 280 {lab=SUB}
+N 600 280 600 380 {lab=SUB}
+N 520 280 540 280 {lab=VBN}
+N 520 380 540 380 {lab=VBN}
+N 520 280 520 380 {lab=VBN}
+N 520 380 520 560 {lab=VBN}
+N -20 -220 40 -220 {lab=VDD}
+N 40 -220 100 -220 {lab=VDD}
+N 100 -220 220 -220 {lab=VDD}
+N -20 -220 -20 -190 {lab=VDD}
+N 40 -420 40 -220 {lab=VDD}
+N 100 -230 100 -220 {lab=VDD}
+N 220 -220 220 -190 {lab=VDD}
+N -20 80 60 80 {lab=VSS}
+N 60 80 100 80 {lab=VSS}
+N 100 80 220 80 {lab=VSS}
+N -20 70 -20 80 {lab=VSS}
+N 60 80 60 560 {lab=VSS}
+N 100 80 100 120 {lab=VSS}
+N 220 70 220 80 {lab=VSS}
+N 580 410 580 560 {lab=VSSC}
+N -320 -140 -180 -140 {lab=WBL}
+N -180 -140 -180 -90 {lab=WBL}
+N 380 -420 380 -90 {lab=WBLB}
+N -40 -300 100 -300 {lab=WELL}
+N 100 -300 240 -300 {lab=WELL}
+N -40 -160 -20 -160 {lab=WELL}
+N 220 -160 240 -160 {lab=WELL}
+N -40 -300 -40 -160 {lab=WELL}
+N 100 -300 100 -290 {lab=WELL}
+N 240 -300 240 -160 {lab=WELL}
+N -320 -320 -120 -320 {lab=WL}
+N -120 -320 320 -320 {lab=WL}
+N -140 -60 -120 -60 {lab=WL}
+N 320 -60 340 -60 {lab=WL}
+N -120 -320 -120 -60 {lab=WL}
+N 320 -320 320 -60 {lab=WL}
