@@ -6,6 +6,7 @@ DESIGN   ?= designs/cim_column.tcl
 CONFIG   ?= signoff/cim_column.toml
 CELLS    := cim_bitcell
 STACKS   := cim_bitcell_stack
+SCHEMATICS := si_cell si_pair
 SIZES    := build/sizes/cim_column.tcl
 KLAYOUT  ?= klayout
 XSCHEM   ?= xschem
@@ -24,21 +25,24 @@ all: sizes netlists layout benches
 # ---------------------------------------------------------------- sizing
 sizes: $(SIZES)
 
-$(SIZES): $(DESIGN) trumirrorsizer lib/design.tcl lib/ngspice.tcl lib/oppoint.tcl lib/equations.tcl lib/sizing.tcl
+$(SIZES): $(DESIGN) trumirrorsizer lib/design.tcl lib/ngspice.tcl lib/oppoint.tcl lib/equations.tcl lib/sizing.tcl lib/si_pair.tcl
 	$(TCLSH) trumirrorsizer size $(DESIGN)
 
 # ---------------------------------------------------------------- schematics
-NETLISTS := $(CELLS:%=build/netlists/%.spice) $(STACKS:%=build/netlists/%.spice)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) $(STACKS:%=build/netlists/%.spice) \
+            $(SCHEMATICS:%=build/netlists/%.spice)
 
 netlists: $(NETLISTS)
 
 # One run writes every netlist, so they are one grouped target.
-$(NETLISTS) &: $(SIZES) lib/cells.tcl lib/xschem.tcl
+$(NETLISTS) &: $(SIZES) lib/cells.tcl lib/xschem.tcl lib/si_pair.tcl
 	$(TCLSH) trumirrorsizer schematics
 
-benches: benches/cim_bitcell.spice
+BENCHES := benches/cim_bitcell.spice benches/si_pair.spice
 
-benches/cim_bitcell.spice: $(SIZES) $(DESIGN) lib/cells.tcl lib/xschem.tcl
+benches: $(BENCHES)
+
+$(BENCHES) &: $(SIZES) $(DESIGN) lib/cells.tcl lib/xschem.tcl lib/si_pair.tcl netlists
 	$(TCLSH) trumirrorsizer benches $(DESIGN)
 
 # ---------------------------------------------------------------- layout
@@ -99,3 +103,14 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- drawings
+DRAWINGS := $(patsubst xschem/%.sch,build/svg/%.svg,$(wildcard xschem/*.sch))
+
+.PHONY: svg
+
+svg: $(DRAWINGS)
+	@test -n "$(DRAWINGS)" || { echo "svg: xschem/ holds no schematic" >&2; exit 1; }
+
+build/svg/%.svg: xschem/%.sch $(wildcard xschem/*.sym) lib/xschem.tcl scripts/svg.tcl
+	$(TCLSH) scripts/svg.tcl build/svg $<

@@ -46,3 +46,46 @@ set design(ntap_width)      1.0
 set design(ntap_length)     1.0
 set design(ptap_width)      0.78
 set design(ptap_length)     0.78
+
+# ---------------------------------------------------------------- read-out pair
+# The memory works at Vds1 below VDD, held there by the regulating loop. Its
+# bias sink J is a whole number of bias units, the unit being the current of
+# the read-out's bias lines.
+set design(pair_vds1)            0.05
+set design(pair_bias_unit)       0.25e-6
+set design(pair_sink_units)      16
+set design(pair_outputs)         {0.4 0.8}
+
+# The memory is the candidate of least predicted droop whose overdrive at J
+# stays at or above this value at every point.
+set design(pair_memory_widths)   {14 20 28 40}
+set design(pair_memory_length)   1.0
+set design(pair_memory_finger)   5.0
+set design(pair_memory_vov)      0.05
+set design(pair_attenuation)     10
+set design(pair_hold_ratio)      3
+
+# Cascode and the cascode of J, with the saturation margin every device in
+# the current path keeps at the ends of the output range.
+set design(pair_cascode_widths)  {5 10 20}
+set design(pair_cascode_lengths) {0.3 0.5 1.0}
+set design(pair_cascode_gain)    30
+set design(pair_sink_lengths)    {0.5 1.0 2.0}
+set design(pair_bias_widths)     {0.15 0.2 0.25 0.3 0.5}
+set design(pair_bias_lengths)    {2 4 6 8}
+set design(pair_margin)          0.05
+
+# J's two devices need about 0.32 V of saturation voltage when hot, against
+# the 0.4 V at the bottom of the output range, so they are only asked to stay
+# saturated there.
+set design(pair_sink_margin)     0.0
+
+# Bench load of the bitline and the timing of one sample, in seconds. The
+# track time holds the diode phase.
+set design(pair_bitline_cap)     50e-15
+set design(pair_diode)           60e-9
+set design(pair_track)           270e-9
+set design(pair_fine)            30e-9
+set design(pair_gap)             5e-9
+set design(pair_read)            500e-9
+set design(pair_crossings)       {{ss -40 1.14} {ff 125 1.14}}

@@ -9,9 +9,15 @@ namespace eval design {
         vdd lsb codes vbl bl_window unit_sigma unit_change unit_margin
         off_max switch_width latch_length pullup_width pulldown_width
         write_margin ntap_width ntap_length ptap_width ptap_length
+        pair_vds1 pair_bias_unit pair_sink_units pair_memory_length
+        pair_memory_finger pair_memory_vov pair_attenuation pair_hold_ratio pair_cascode_gain
+        pair_margin pair_sink_margin pair_bitline_cap pair_diode pair_track pair_fine pair_gap
+        pair_read
     }
     variable lists   {
         corners temps unit_widths unit_lengths unit_segments switch_lengths access_widths
+        pair_outputs pair_memory_widths pair_cascode_widths pair_cascode_lengths
+        pair_sink_lengths pair_bias_widths pair_bias_lengths
     }
     variable length_limit 10.0
     variable corners {tt ss ff}
@@ -79,14 +85,20 @@ proc design::read {path} {
             }
         }
     }
-    foreach key {vdd lsb codes bl_window unit_sigma unit_change off_max} {
+    foreach key {
+        vdd lsb codes bl_window unit_sigma unit_change off_max pair_vds1 pair_bias_unit
+        pair_sink_units pair_memory_finger pair_attenuation pair_hold_ratio pair_bitline_cap pair_diode
+        pair_track pair_fine pair_gap pair_read
+    } {
         if {$design($key) <= 0} {
             error "design file $path: design($key) must be positive"
         }
     }
 
     # The kit's models hold for lengths under 10 um only.
-    foreach value [concat $design(unit_lengths) $design(switch_lengths) $design(latch_length)] {
+    foreach value [concat $design(unit_lengths) $design(switch_lengths) $design(latch_length) \
+            $design(pair_memory_length) $design(pair_cascode_lengths) $design(pair_sink_lengths) \
+            $design(pair_bias_lengths)] {
         if {$value <= 0 || $value >= $length_limit} {
             error "design file $path: length $value um lies outside the kit's model range of 0 to $length_limit um"
         }
@@ -98,6 +110,36 @@ proc design::read {path} {
     }
     if {$design(vbl) - $design(bl_window) <= 0 || $design(vbl) + $design(bl_window) >= $design(vdd)} {
         error "design file $path: the bitline window lies outside the supply"
+    }
+
+    # ------------------------------------------------------------ read-out pair
+    if {![string is integer -strict $design(pair_sink_units)]} {
+        error "design file $path: design(pair_sink_units) is no whole number of bias units"
+    }
+    if {[llength $design(pair_outputs)] != 2
+            || [lindex $design(pair_outputs) 0] <= 0
+            || [lindex $design(pair_outputs) 0] >= [lindex $design(pair_outputs) 1]
+            || [lindex $design(pair_outputs) 1] >= $design(vdd)} {
+        error "design file $path: design(pair_outputs) must be a low and a high level inside the supply"
+    }
+    if {$design(pair_vds1) >= $design(vdd) / 2} {
+        error "design file $path: design(pair_vds1) leaves no room for the cascode"
+    }
+    if {$design(pair_attenuation) < 1} {
+        error "design file $path: design(pair_attenuation) must be at least 1"
+    }
+    if {$design(pair_diode) >= $design(pair_track)} {
+        error "design file $path: the diode phase must end inside the track time"
+    }
+    if {![info exists design(pair_crossings)] || ![string is list $design(pair_crossings)]} {
+        error "design file $path: design(pair_crossings) must be a list of {corner temp vdd}"
+    }
+    foreach crossing $design(pair_crossings) {
+        if {[llength $crossing] != 3 || [lindex $crossing 0] ni $corners
+                || ![string is double -strict [lindex $crossing 1]]
+                || ![string is double -strict [lindex $crossing 2]] || [lindex $crossing 2] <= 0} {
+            error "design file $path: crossing '$crossing' is not {corner temp vdd}"
+        }
     }
     return [array get design]
 }

@@ -49,7 +49,11 @@ proc oppoint::deck {corner temp points} {
         if {![string is integer -strict $segments] || $segments < 1} {
             error "point $index has no whole number of segments"
         }
-        set size "w=[dict get $point w]u l=[dict get $point l]u ng=1 m=1"
+        set fingers [expr {[dict exists $point ng] ? [dict get $point ng] : 1}]
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            error "point $index has no whole number of fingers"
+        }
+        set size "w=[dict get $point w]u l=[dict get $point l]u ng=$fingers m=1"
         set vds [expr {$sign * [dict get $point vds]}]
         lappend lines "vgate$index g$index $gate 0" "vdrain$index d$index 0 $vds"
         lappend lines {*}[stack xm$index d$index g$index $model $size $segments]
@@ -91,7 +95,8 @@ proc oppoint::deck {corner temp points} {
         }
         lappend prints \
             "let value = abs(v(g$index))" "echo \"@fig p$index.vgs \$&value\"" \
-            "let value = abs(v(d$index))" "echo \"@fig p$index.vds \$&value\""
+            "let value = abs(v(d$index))" "echo \"@fig p$index.vds \$&value\"" \
+            "let value = abs(i(vgate$index))" "echo \"@fig p$index.ig \$&value\""
     }
     set sweep {}
     if {[lsearch -glob $search "meas *"] >= 0} {
@@ -142,7 +147,7 @@ proc oppoint::tables_each {conditions point_lists} {
         set table {}
         for {set index 1} {$index <= [llength $points]} {incr index} {
             set row [lindex $points [expr {$index - 1}]]
-            foreach parameter [concat $parameters vgs vds] {
+            foreach parameter [concat $parameters vgs vds ig] {
                 set key p$index.$parameter
                 if {![dict exists $figures $key]} {
                     error "ngspice run $name did not print $key"

@@ -8,3 +8,4 @@ package ifneeded trumirror::equations 1.0 [list source [file join $dir equations
 package ifneeded trumirror::sizing    1.0 [list source [file join $dir sizing.tcl]]
 package ifneeded trumirror::cells     1.0 [list source [file join $dir cells.tcl]]
 package ifneeded xschem               1.0 [list source [file join $dir xschem.tcl]]
+package ifneeded trumirror::si_pair   1.0 [list source [file join $dir si_pair.tcl]]

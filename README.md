@@ -10,7 +10,8 @@ The first product is the block cim_column: 16 one-bit cells that each sink 1 uA 
 |---|---|---|
 | cim_bitcell | sized, schematic, layout, bench | docs/cim_bitcell.md |
 | cim_bitcell_stack | 16 cim_bitcell stacked, a check of the tiling | docs/cim_bitcell.md |
-| si_pair, cim_readout, cim_column | not built yet | |
+| si_pair | sized, schematic (two si_cell), bench on the schematic; no layout yet | docs/si_pair.md |
+| cim_bias, cim_readout, cim_column | not built yet | |
 
 ## 2. Set-up
 
@@ -24,7 +25,9 @@ The tests run the tool's own test suite and the kit's LVS deck on each cell with
 
     make test
 
-`make signoff` runs the whole sign-off, and .ci/run is what continuous integration runs.
+`make signoff` runs the whole sign-off, and .ci/run is what continuous integration runs. The pair has no rows yet; its bench runs on the schematic at the nine points with
+
+    signoff sim signoff/cim_column.toml pair --schematic --at temp=-40,27,125
 
 ## 3. Flow
 
@@ -32,9 +35,10 @@ Each step below is a Makefile target that reads only what the step before wrote.
 
 | Step | Command | Writes |
 |---|---|---|
-| sizes | trumirrorsizer size designs/cim_column.tcl | build/sizes/cim_column.tcl and its report |
+| sizes | trumirrorsizer size designs/cim_column.tcl | build/sizes/cim_column.tcl and the reports of the bitcell and the pair |
 | netlists | trumirrorsizer schematics | xschem/CELL.sch and .sym, build/netlists/CELL.spice |
 | benches | trumirrorsizer benches designs/cim_column.tcl | xschem/tb_CELL.sch, benches/CELL.spice |
+| svg | scripts/svg.tcl, through xschem in batch mode | build/svg/CELL.svg of every schematic |
 | layout | klayout -zz -r layout/CELL.py | build/gds/CELL.gds |
 | lvs-kit | the kit's run_lvs.py on each cell | build/lvs-kit/CELL/ |
 | signoff | signoff run signoff/cim_column.toml | build/signoff/ |
