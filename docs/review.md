@@ -37,6 +37,7 @@ The times below were taken on the 8-core machine of this project on one run each
 | one bitcell bench on the extracted cell, tt, 27 C (ngspice's own count) | 4.7 s | 4.7 s |
 | one run of the pair bench on the schematic, tt, 27 C, `signoff sim ... pair --schematic --corner tt` | 20 s | 20 s |
 | the pair bench at nine points, `signoff sim ... pair --schematic --at temp=-40,27,125` | 34 s | 2.9 core-min |
-| `signoff run signoff/cim_column.toml`, whole, with two cells, 49 bench runs and one fault | 53 s | 4.5 core-min |
-| .ci/run on a fresh clone, all stages | 2 min 9 s | 7.7 core-min |
-| `trumirrorsizer size designs/cim_column.tcl` | 30 s | 2.3 core-min |
+| `signoff run signoff/cim_column.toml`, whole, with two laid-out cells and the pair's schematic, 49 bench runs and one fault | 31 s | 2.3 core-min |
+| .ci/run on a fresh clone, all stages | 3 min 2 s | 8.3 core-min |
+| `trumirrorsizer size designs/cim_column.tcl`, the bitcell and the pair | 42 s | 2.9 core-min |
+| `trumirrorsizer schematics`, mostly the routing of si_cell | 36 s | 0.6 core-min |
