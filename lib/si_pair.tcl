@@ -266,7 +266,6 @@ proc si_pair::probe {path device} {
 # state. The diodes stand in for the read-out's bias cell: NB and NC sink
 # one bias unit each into an NMOS diode, PB sources one into a PMOS diode.
 proc si_pair::frame {design condition sizes state title} {
-    variable models
     lassign $condition corner temp vdd
     set unit [dict get $design pair_bias_unit]
     set lines [list $title \
@@ -340,7 +339,6 @@ proc si_pair::fingers {width design} {
 # with the far side of S2 at the gate's level, so that no channel current
 # flows. Returns one list of {level current} pairs for each condition.
 proc si_pair::switch_leakage {design sizes conditions} {
-    variable models
     set switch [size_text [dict get $sizes switch]]
     set dummy  [size_text [dict get $sizes dummy]]
     set jobs {}
@@ -979,7 +977,6 @@ proc si_pair::nano {value} {
 }
 
 proc si_pair::report {design result} {
-    variable devices
     set lines {}
     set codes [dict get $design codes]
     set lsb [dict get $design lsb]
