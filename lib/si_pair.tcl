@@ -330,6 +330,13 @@ proc si_pair::currents {design} {
     return [list $j $full]
 }
 
+# The memory is drawn as units, each one finger, that the layout places in
+# its common-centroid group.
+proc si_pair::memory_width {sizes} {
+    set memory [dict get $sizes memory]
+    return [expr {[dict get $memory w] * [dict get $memory m]}]
+}
+
 proc si_pair::fingers {width design} {
     return [expr {max(1, int(ceil($width / [dict get $design pair_memory_finger] - 1e-9)))}]
 }
@@ -849,7 +856,7 @@ proc si_pair::feedthrough {row j_row design sizes c2} {
     set level [dict get $row v.G]
     set memory [dict get $sizes memory]
     set vds1 [dict get $design pair_vds1]
-    set w [dict get $memory w]
+    set w [memory_width $sizes]
     set l [dict get $memory l]
     set kprime [expr {[parameter $j_row M1 gm] / ($w / $l * $vds1)}]
     set gm [parameter $row M1 gm]
@@ -936,7 +943,9 @@ proc si_pair::size {design unit} {
 
     set memory [memory $design $sizes]
     set chosen [dict get $memory chosen]
-    dict set sizes memory [dict create w [dict get $chosen w] l [dict get $chosen l] ng [dict get $chosen ng] m 1]
+    set units [dict get $chosen ng]
+    dict set sizes memory [dict create w [expr {[dict get $chosen w] / double($units)}] l [dict get $chosen l] \
+        ng 1 m $units]
 
     set cascode [cascode $design $sizes]
     dict set sizes cascode [dict create w [dict get $cascode chosen w] l [dict get $cascode chosen l] ng 1 m 1]
@@ -1394,9 +1403,11 @@ proc si_pair::bench {sizes design} {
     lappend instances [dict create name x1 symbol si_pair.sym props {} pins $pins]
 
     # ------------------------------------------------------------ control
+    # KLU solves the extracted pair's RC network about five times faster
+    # than the default sparse solver.
     set end [dict get $schedule end]
     set measures [concat [list ".param vdd=[dict get $design vdd]" \
-        ".option method=gear reltol=1e-4" \
+        ".option method=gear reltol=1e-4 klu" \
         ".control" [format "tran 0.1n %.2fn 0 2n" $end]] [measures $design $schedule] [list ".endc"]]
     set models ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ"
     return [dict create instances $instances code [list [list models $models] [list measures [join $measures \n]]] \
@@ -1489,11 +1500,16 @@ proc si_pair::cell_schematic {sizes} {
     return [dict create ports [sheet_ports $cell_ports -2800 2300 -640] instances $instances]
 }
 
-# The memory cell and the reference cell, side by side on the shared lines
-proc si_pair::pair_schematic {} {
+# The memory cell and the reference cell, side by side on the shared lines,
+# with the dummy units at the ends of the memory group, held off
+proc si_pair::pair_schematic {sizes} {
     variable cell_ports
     variable pair_ports
-    set instances {}
+    variable symbols
+    set memory [dict get $sizes memory]
+    set dummy [dict create w [dict get $memory w] l [dict get $memory l] ng 1 m 2]
+    set instances [list [dict create name MDM symbol [dict get $symbols pmos] \
+        props [instance_props pmos $dummy] pins {D VDD G VDD S VDD B VDD} at {280 400} orient {0 0}]]
     foreach {name bitline output x} {xmem BL OUTP 0 xref BLR OUTN 560} {
         set pins {}
         foreach port $cell_ports {

@@ -372,7 +372,7 @@ proc ::si_pair_predictions::test::droop_prediction {} {
     variable droop_point
     if {![info exists droop_point]} {
         set memory [dict get [sizes] memory]
-        set narrowed [dict merge $hot [list pair_memory_widths [list [dict get $memory w]] \
+        set narrowed [dict merge $hot [list pair_memory_widths [list [si_pair::memory_width [sizes]]] \
             pair_memory_length [dict get $memory l]]]
         set rows [dict get [si_pair::memory $narrowed [sizes]] candidates]
         set droop_point [lindex [dict get [lindex $rows 0] points] 0]

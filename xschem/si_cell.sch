@@ -26,7 +26,7 @@ C {ipin.sym} -2800 -40 0 0 {name=p18 lab=EN}
 C {ipin.sym} -2800 0 0 0 {name=p19 lab=ENB}
 C {iopin.sym} 2300 -560 0 0 {name=p20 lab=VDD}
 C {iopin.sym} 2300 -520 0 0 {name=p21 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -620 0 0 {name=M1 w=20u l=1.0u ng=4 m=1 model=sg13_lv_pmos}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -620 0 0 {name=M1 w=5.0u l=1.0u ng=1 m=4 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -440 0 0 {name=M2 w=10u l=0.3u ng=1 m=1 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 160 0 0 {name=MJC w=1u l=1.0u ng=1 m=16 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 360 0 0 {name=MJ w=1u l=4u ng=1 m=16 model=sg13_lv_nmos}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {written by trumirrorsizer schematics, do not edit} -420 530 0 0 0.4 0.4 {}
+T {written by trumirrorsizer schematics, do not edit} -420 550 0 0 0.4 0.4 {}
 C {iopin.sym} 800 -200 0 0 {name=p1 lab=BL}
 C {iopin.sym} 800 -160 0 0 {name=p2 lab=BLR}
 C {iopin.sym} 800 -120 0 0 {name=p3 lab=OUTP}
@@ -28,16 +28,17 @@ C {ipin.sym} -400 400 0 0 {name=p20 lab=EN}
 C {ipin.sym} -400 440 0 0 {name=p21 lab=ENB}
 C {iopin.sym} 800 -40 0 0 {name=p22 lab=VDD}
 C {iopin.sym} 800 0 0 0 {name=p23 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 400 0 0 {name=MDM w=5.0u l=1.0u ng=1 m=2 model=sg13_lv_pmos}
 C {si_cell.sym} 0 0 0 0 {name=xmem}
 C {si_cell.sym} 560 0 0 0 {name=xref}
-N -40 -350 760 -350 {lab=BL}
-N 760 -200 800 -200 {lab=BL}
-N -40 -350 -40 -210 {lab=BL}
-N 760 -350 760 -200 {lab=BL}
-N 520 -220 780 -220 {lab=BLR}
-N 780 -160 800 -160 {lab=BLR}
+N -40 -330 780 -330 {lab=BL}
+N 780 -200 800 -200 {lab=BL}
+N -40 -330 -40 -210 {lab=BL}
+N 780 -330 780 -200 {lab=BL}
+N 520 -220 720 -220 {lab=BLR}
+N 720 -160 800 -160 {lab=BLR}
 N 520 -220 520 -210 {lab=BLR}
-N 780 -220 780 -160 {lab=BLR}
+N 720 -220 720 -160 {lab=BLR}
 N -260 140 -120 140 {lab=EN}
 N -120 140 440 140 {lab=EN}
 N -400 400 -260 400 {lab=EN}
@@ -62,10 +63,10 @@ N -400 -80 -360 -80 {lab=NC}
 N -360 -240 -360 -80 {lab=NC}
 N -160 -240 -160 -100 {lab=NC}
 N 400 -240 400 -100 {lab=NC}
-N 560 -250 690 -250 {lab=OUTN}
+N 560 -290 690 -290 {lab=OUTN}
 N 690 -80 800 -80 {lab=OUTN}
-N 560 -250 560 -210 {lab=OUTN}
-N 690 -250 690 -80 {lab=OUTN}
+N 560 -290 560 -210 {lab=OUTN}
+N 690 -290 690 -80 {lab=OUTN}
 N 0 -310 740 -310 {lab=OUTP}
 N 740 -120 800 -120 {lab=OUTP}
 N 0 -310 0 -210 {lab=OUTP}
@@ -146,12 +147,22 @@ N 380 -140 440 -140 {lab=VBL}
 N -340 -280 -340 -160 {lab=VBL}
 N -180 -280 -180 -140 {lab=VBL}
 N 380 -280 380 -140 {lab=VBL}
-N 40 -330 600 -330 {lab=VDD}
-N 600 -330 720 -330 {lab=VDD}
-N 720 -40 800 -40 {lab=VDD}
-N 40 -330 40 -210 {lab=VDD}
-N 600 -330 600 -210 {lab=VDD}
-N 720 -330 720 -40 {lab=VDD}
+N 40 -250 600 -250 {lab=VDD}
+N 600 -250 670 -250 {lab=VDD}
+N 670 -40 800 -40 {lab=VDD}
+N 300 330 670 330 {lab=VDD}
+N 220 400 260 400 {lab=VDD}
+N 260 400 300 400 {lab=VDD}
+N 300 400 670 400 {lab=VDD}
+N 300 470 670 470 {lab=VDD}
+N 40 -250 40 -210 {lab=VDD}
+N 300 330 300 370 {lab=VDD}
+N 300 430 300 470 {lab=VDD}
+N 600 -250 600 -210 {lab=VDD}
+N 670 -250 670 -40 {lab=VDD}
+N 670 -40 670 330 {lab=VDD}
+N 670 330 670 400 {lab=VDD}
+N 670 400 670 470 {lab=VDD}
 N -400 -200 -300 -200 {lab=VREF}
 N -300 -160 -120 -160 {lab=VREF}
 N -120 -160 440 -160 {lab=VREF}
