@@ -6,6 +6,7 @@ DESIGN   ?= designs/cim_column.tcl
 CONFIG   ?= signoff/cim_column.toml
 CELLS    := cim_bitcell
 STACKS   := cim_bitcell_stack
+PAIRS    := si_pair
 SCHEMATICS := si_cell si_pair
 SIZES    := build/sizes/cim_column.tcl
 KLAYOUT  ?= klayout
@@ -46,7 +47,7 @@ $(BENCHES) &: $(SIZES) $(DESIGN) lib/cells.tcl lib/xschem.tcl lib/si_pair.tcl ne
 	$(TCLSH) trumirrorsizer benches $(DESIGN)
 
 # ---------------------------------------------------------------- layout
-layout: $(CELLS:%=build/gds/%.gds) $(STACKS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) $(STACKS:%=build/gds/%.gds) $(PAIRS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/common.py $(SIZES)
 	@mkdir -p build/gds
@@ -55,6 +56,11 @@ build/gds/%.gds: layout/%.py layout/common.py $(SIZES)
 build/gds/cim_bitcell_stack.gds: layout/cim_bitcell_stack.py layout/common.py build/gds/cim_bitcell.gds
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/cim_bitcell_stack.py -rd cell=build/gds/cim_bitcell.gds -rd output=$@
+
+# The pair is drawn from its netlist, which gives the devices and their nets.
+build/gds/si_pair.gds: layout/si_pair.py layout/common.py $(SIZES) build/netlists/si_pair.spice
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/si_pair.py -rd sizes=$(SIZES) -rd netlist=build/netlists/si_pair.spice -rd output=$@
 
 # ---------------------------------------------------------------- kit LVS
 LVS_KIT    := scripts/lvs_kit.sh
@@ -69,9 +75,10 @@ export LVS_DECK   ?= $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 
 .PHONY: lvs-kit test-lvs-kit
 
-lvs-kit: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlists/%.spice)
+lvs-kit: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlists/%.spice) \
+         $(PAIRS:%=build/gds/%.gds) $(PAIRS:%=build/netlists/%.spice)
 	@status=0; \
-	for cell in $(CELLS); do \
+	for cell in $(CELLS) $(PAIRS); do \
 	    $(LVS_KIT) build/gds/$$cell.gds build/netlists/$$cell.spice $(LVS_RUNS)/$$cell || status=1; \
 	done; \
 	exit $$status
@@ -92,6 +99,12 @@ test-lvs-kit: build/gds/$(LVS_CASE).gds build/netlists/$(LVS_CASE).spice
 	fi; \
 	if [ $$status -eq 0 ]; then echo "test-lvs-kit: pass"; else echo "test-lvs-kit: FAIL" >&2; fi; \
 	exit $$status
+
+# ---------------------------------------------------------------- guard ring
+.PHONY: check-guard-ring
+
+check-guard-ring: build/gds/si_pair.gds
+	$(KLAYOUT) -zz -r layout/check_guard_ring.py -rd gds=build/gds/si_pair.gds -rd top=si_pair -rd group=si_pair_memory
 
 # ---------------------------------------------------------------- checks
 test: all

@@ -28,10 +28,12 @@ done
 rm -rf "$folder"
 mkdir -p "$folder"
 
-# The deck reads MOS devices only as M elements and taps only as R elements
-# with area and perimeter, not as the X instances that xschem writes.
+# The deck reads MOS devices only as M elements, MIM capacitors only as C
+# elements and taps only as R elements with area and perimeter, not as the
+# X instances that xschem writes.
 awk '
     /^X.* sg13_[lh]v_[np]mos / { sub(/^X/, "M"); print; next }
+    /^X[^ ]* [^ ]* [^ ]* cap_cmim / { sub(/^X/, "C"); print; next }
     /^X[^ ]* [^ ]* [^ ]* [np]tap1 / {
         for (i = 5; i <= NF; i++) {
             split($i, pair, "=")
@@ -50,7 +52,8 @@ start=$(date +%s)
     --netlist="$folder/$cell.cdl"          \
     --run_dir="$folder"                    \
     --topcell="$cell"                      \
-    --run_mode="$mode" > "$folder/deck.out" 2>&1
+    --run_mode="$mode"                     \
+    --combine_devices > "$folder/deck.out" 2>&1
 status=$?
 seconds=$(( $(date +%s) - start ))
 
