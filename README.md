@@ -10,7 +10,7 @@ The first product is the block cim_column: 16 one-bit cells that each sink 1 uA 
 |---|---|---|
 | cim_bitcell | sized, schematic, layout, bench | docs/cim_bitcell.md |
 | cim_bitcell_stack | 16 cim_bitcell stacked, a check of the tiling | docs/cim_bitcell.md |
-| si_pair | sized, schematic (two si_cell), bench on the schematic; no layout yet | docs/si_pair.md |
+| si_pair | sized, schematic (two si_cell), layout with its guard rings, bench and rows on the extracted pair | docs/si_pair.md |
 | cim_bias, cim_readout, cim_column | not built yet | |
 
 ## 2. Set-up
@@ -25,9 +25,11 @@ The tests run the tool's own test suite and the kit's LVS deck on each cell with
 
     make test
 
-`make signoff` runs the whole sign-off, and .ci/run is what continuous integration runs. The pair has no rows yet; its bench runs on the schematic at the nine points with
+`make signoff` runs the whole sign-off, and .ci/run is what continuous integration runs. The pair's bench runs on the extracted pair at the nine points, or on its schematic with --schematic, with
 
-    signoff sim signoff/cim_column.toml pair --schematic --at temp=-40,27,125
+    signoff sim signoff/cim_column.toml pair --at temp=-40,27,125
+
+`make check-guard-ring` checks the rings around the pair's memory group in build/gds/si_pair.gds.
 
 ## 3. Flow
 
@@ -39,7 +41,7 @@ Each step below is a Makefile target that reads only what the step before wrote.
 | netlists | trumirrorsizer schematics | xschem/CELL.sch and .sym, build/netlists/CELL.spice |
 | benches | trumirrorsizer benches designs/cim_column.tcl | xschem/tb_CELL.sch, benches/CELL.spice |
 | svg | scripts/svg.tcl, through xschem in batch mode | build/svg/CELL.svg of every schematic |
-| layout | klayout -zz -r layout/CELL.py | build/gds/CELL.gds |
+| layout | klayout -zz -r layout/CELL.py | build/gds/CELL.gds of the bitcell, the stack and the pair |
 | lvs-kit | the kit's run_lvs.py on each cell | build/lvs-kit/CELL/ |
 | signoff | signoff run signoff/cim_column.toml | build/signoff/ |
 

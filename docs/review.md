@@ -6,16 +6,28 @@ The design review of the plan (Design review of the plan, section 2) gave eight 
 
 | No. | Finding | State | Covered by |
 |---|---|---|---|
-| R1 | The regulating NMOS pair cannot drive the PMOS cascode gate. | covered on the schematic | The regulating amplifier is NMOS followers, an NMOS pair and a PMOS second stage. The size step's report (build/sizes/si_pair.report, section 5) gives the cascode gate against the second stage's output range at every code, at the nine points and at the two 1.14 V crossings: 0.521 V to 0.874 V, at least 0.42 V above the bottom and 0.14 V under the top, with A_reg of 317 to 355. The extracted pair comes with its layout (step 4). |
+| R1 | The regulating NMOS pair cannot drive the PMOS cascode gate. | covered on the schematic | The regulating amplifier is NMOS followers, an NMOS pair and a PMOS second stage. The size step's report (build/sizes/si_pair.report, section 5) gives the cascode gate against the second stage's output range at every code, at the nine points and at the two 1.14 V crossings: 0.521 V to 0.874 V, at least 0.42 V above the bottom and 0.14 V under the top, with A_reg of 317 to 355. The extracted pair meets its four rows at the nine points (si_pair datasheet, section 7). |
 | R2 | The bitline current could not be measured, and H had the wrong sign. | in part | cim_bitcell has its own VSSC port, and its bench takes the unit current as the current out of VSSC at every corner (rows unit_current, unit_change). H and its sign come with the read-out bench (step 3). |
 | R3 | The bitline swings with code, and the unit sources turn it into INL. | covered on the schematic | The unit source is sized for a change of at most 0.8% over VBL plus or minus 25 mV at all nine points, and the row unit_change holds the extracted cell to 1%. The pair's input amplifier holds the bitline at 0.495 V to 0.503 V at every code and point in the size step's report, and the loading error gout/gin is at most 7.6e-4. |
-| R4 | The headroom was worked at the wrong corner. | covered on the schematic | The bitcell and the pair are worked at all nine points, and the pair also at ss, -40 C, 1.14 V and ff, 125 C, 1.14 V. The pair's report gives every device's saturation margin at every code (least 4 mV and 5 mV, J's unit device and the input amplifier's tail) and the current table of each point: 27.96 uA to 29.74 uA in hold with the held output, which leaves less than the plan's share for the bias cell at the hot points (docs/si_pair.md, section 5). J of 4 uA is kept; the memory's overdrive at J is 0.051 V or more, under the plan's twice Vds1, for the reasons in docs/si_pair.md, section 4. |
+| R4 | The headroom was worked at the wrong corner. | covered on the schematic | The bitcell and the pair are worked at all nine points, and the pair also at ss, -40 C, 1.14 V and ff, 125 C, 1.14 V. The pair's report gives every device's saturation margin at every code (least 4 mV and 5 mV, J's unit device and the input amplifier's tail) and the current table of each point: 27.96 uA to 29.74 uA in hold with the held output, which leaves less than the plan's share for the bias cell at the hot points (si_pair datasheet, section 5). J of 4 uA is kept; the memory's overdrive at J is 0.051 V or more, under the plan's twice Vds1, for the reasons in the si_pair datasheet, section 4. |
 | R5 | The lvs-kit target passed mismatching cells. | covered | `make lvs-kit` passes only on the deck's match line, and `make test-lvs-kit` requires a netlist with one changed width to fail. Both run in CI. |
-| R6 | The opened attenuator capacitor could cancel out of H. | open, predicted to escape | Each cell draws its own C2 (si_pair's schematic). tests/si_pair_faults.test opens the memory cell's C2 alone on the schematic pair: the offset moves from 0.030 LSB to 0.033 LSB at ff, 27 C, under the 0.25 LSB that spec:offset needs, so the fault is predicted to escape and the case is listed as a miss. The fault itself is planted with the column (step 6). |
-| R7 | Gate leakage makes the held current droop. | covered on the schematic | The size step predicts the droop of H at 500 ns from the memory's gate current and the switch leakage at every point (-62.6 nA at ff, 125 C), and the second simulation in tests/si_pair_predictions.test agrees within a ratio of 0.90. The pair bench measures 0.338% of full scale at ff, 125 C from 100 ns to 500 ns (`signoff sim signoff/cim_column.toml pair --schematic`), under half of the 1% budget. |
-| R8 | The CI budget held only on 8 cores. | in part | The bitcell bench and the whole sign-off are timed in section 3. The readout bench is timed when the first extracted column exists (step 3). |
+| R6 | The opened attenuator capacitor could cancel out of H. | open, predicted to escape | Each cell has its own C2, in the schematic and as its own cap_cmim in the layout's capacitor band (si_pair datasheet, section 6). tests/si_pair_faults.test opens the memory cell's C2 alone on the schematic pair: the offset moves from 0.030 LSB to 0.039 LSB at ff, 27 C, under the 0.25 LSB that spec:offset needs, so the fault is predicted to escape and the case is listed as a miss. The fault itself is planted with the column (step 6). |
+| R7 | Gate leakage makes the held current droop. | covered on the extracted pair | The size step predicts the droop of H at 500 ns from the memory's gate current and the switch leakage at every point (-62.6 nA at ff, 125 C), and the second simulation in tests/si_pair_predictions.test agrees within a ratio of 0.90. The row pair_droop holds the droop from 100 ns to 500 ns to half of 1% of 16 uA on the extracted pair at the nine points: 0.367% at ff, 125 C, the worst (`signoff sim signoff/cim_column.toml pair --at temp=-40,27,125`); the schematic gives 0.337%. |
+| R8 | The CI budget held only on 8 cores. | in part | The bitcell bench, the pair bench and the whole sign-off are timed in section 4. The readout bench is timed when the first extracted column exists (step 3). |
 
-## 2. Cases of the second review
+## 2. Findings of the read-out review and its probes
+
+The review of the read-out and the feasibility probes (Design review of the plan, sections 5 and 6) gave findings R9 to R23. The table below holds those that the pair covers; the others come with the bias cell and the read-out. The runs are on the extracted pair unless the row says otherwise, and the figures are those of the si_pair datasheet, section 7.
+
+| No. | Finding | State | Covered by |
+|---|---|---|---|
+| R11 | Switch leakage with a rail across it droops the held gate. | covered on the extracted pair | No device on a held gate has a rail across it in hold, and both cells go through the same phases (si_pair datasheet, section 9). The row pair_droop reads the droop with the bitline side in hold and OUTN at 0.4 V and at 0.8 V: 0.367% of full scale at ff, 125 C. tests/si_pair_hold.test is a bench-side copy that pulls A, the far side of S2, to VSS in hold: at ff, 125 C on the schematic the droop rises from 0.34% to 0.71% in the memory cell and from 0.26% to 0.63% in the reference cell, and the test requires 1.5 times or more. |
+| R14 | A single-stage regulating amplifier leaves the output resistance short. | covered on the extracted pair | The regulating amplifier has two stages behind followers. The row pair_held_error reads H with the outputs at (0.8, 0.4) V and (0.4, 0.8) V besides the equal pairs: 0.66% at worst, at tt and ff, -40 C, and the reading at (0.8, 0.4) V is the worst at every point. The cell's predicted rout of 7.8 MOhm to 14 MOhm is set by J, and tests/si_pair_predictions.test compares it with an AC run (ratio 1.21). |
+| R15 | Droop at ff, 125 C was twice its share with the two gates at different voltages. | covered on the extracted pair | The row pair_droop: 0.367% at ff, 125 C against half of 1%; the schematic gives 0.337%. |
+| R19 | The memory's own gate current, not switch leakage, sets the droop. | covered on the extracted pair | The memory is 20u/1u as four units, at a lower gate-source voltage at full scale. The size step predicts -62.6 nA of droop at ff, 125 C, the transient of tests/si_pair_predictions.test agrees within a ratio of 0.90, and pair_droop measures 0.367%. |
+| R21 | At ss, 125 C the cell missed held error for a cause not known then. | covered on the extracted pair | The si_pair datasheet, section 7, explains it: the probe's input loop had little phase margin with the regulating loop at its crossover, and this pair's regulating loop crosses at four times the input loop's crossover. ss, 125 C gives 0.394% on the schematic and 0.640% extracted. On an earlier version of the layout the same cause came back at every point through 1.65 fF from D onto the regulating amplifier's first-stage output: the input loop rang at about 8 MHz and the held error reached 4.58% at ff, 27 C, until the routing kept aggressors off that node. |
+
+## 3. Cases of the second review
 
 The second review of the plan gave six cases, found by reading. Each is listed below with what this project did with it. Cases for parts not built yet are written into the reasons of their rows in signoff/pending, so that the part brings them along.
 
@@ -28,7 +40,7 @@ The second review of the plan gave six cases, found by reading. Each is listed b
 | 5 | The write patterns cannot tell apart cells whose indices differ by an even number. | not built yet; the write_read row's pending reason asks for the index-bit patterns |
 | 6 | No row checks that weights survive power-down. | not built yet; the write_read row's pending reason asks for 5 us of power-down between write and read |
 
-## 3. Run times
+## 4. Run times
 
 The times below were taken on the 8-core machine of this project on one run each, and core-minutes are user plus system time.
 
@@ -36,7 +48,8 @@ The times below were taken on the 8-core machine of this project on one run each
 |---|---|---|
 | one bitcell bench on the extracted cell, tt, 27 C (ngspice's own count) | 4.7 s | 4.7 s |
 | one run of the pair bench on the schematic, tt, 27 C, `signoff sim ... pair --schematic --corner tt` | 20 s | 20 s |
-| the pair bench at nine points, `signoff sim ... pair --schematic --at temp=-40,27,125` | 34 s | 2.9 core-min |
+| the pair bench at nine points, `signoff sim ... pair --schematic --at temp=-40,27,125` | 47 s | 3.4 core-min |
+| the pair bench at nine points on the extracted pair, `signoff sim ... pair --at temp=-40,27,125`, KLU solver | 3 min 46 s | 17.8 core-min |
 | `signoff run signoff/cim_column.toml`, whole, with two laid-out cells and the pair's schematic, 49 bench runs and one fault | 31 s | 2.3 core-min |
 | .ci/run on a fresh clone, all stages | 3 min 2 s | 8.3 core-min |
 | `trumirrorsizer size designs/cim_column.tcl`, the bitcell and the pair | 42 s | 2.9 core-min |
