@@ -13,7 +13,7 @@ The design review of the plan (Design review of the plan, section 2) gave eight 
 | R5 | The lvs-kit target passed mismatching cells. | covered | `make lvs-kit` passes only on the deck's match line, and `make test-lvs-kit` requires a netlist with one changed width to fail. Both run in CI. |
 | R6 | The opened attenuator capacitor could cancel out of H. | open, predicted to escape | Each cell has its own C2, in the schematic and as its own cap_cmim in the layout's capacitor band (si_pair datasheet, section 6). tests/si_pair_faults.test opens the memory cell's C2 alone on the schematic pair: the offset moves from 0.030 LSB to 0.039 LSB at ff, 27 C, under the 0.25 LSB that spec:offset needs, so the fault is predicted to escape and the case is listed as a miss. The fault itself is planted with the column (step 6). |
 | R7 | Gate leakage makes the held current droop. | covered on the extracted pair | The size step predicts the droop of H at 500 ns from the memory's gate current and the switch leakage at every point (-62.6 nA at ff, 125 C), and the second simulation in tests/si_pair_predictions.test agrees within a ratio of 0.90. The row pair_droop holds the droop from 100 ns to 500 ns to half of 1% of 16 uA on the extracted pair at the nine points: 0.367% at ff, 125 C, the worst (`signoff sim signoff/cim_column.toml pair --at temp=-40,27,125`); the schematic gives 0.337%. |
-| R8 | The CI budget held only on 8 cores. | in part | The bitcell bench, the pair bench and the whole sign-off are timed in section 4. The readout bench is timed when the first extracted column exists (step 3). |
+| R8 | The CI budget held only on 8 cores. | in part | The bitcell bench, the pair bench and the whole sign-off are timed in section 4. .ci/run took 28.2 core-minutes on 8 cores, which would be about 14 minutes on two cores if they were kept busy; it was not run on two cores. The readout bench is timed when the first extracted column exists (step 3). |
 
 ## 2. Findings of the read-out review and its probes
 
@@ -50,7 +50,7 @@ The times below were taken on the 8-core machine of this project on one run each
 | one run of the pair bench on the schematic, tt, 27 C, `signoff sim ... pair --schematic --corner tt` | 20 s | 20 s |
 | the pair bench at nine points, `signoff sim ... pair --schematic --at temp=-40,27,125` | 47 s | 3.4 core-min |
 | the pair bench at nine points on the extracted pair, `signoff sim ... pair --at temp=-40,27,125`, KLU solver | 3 min 46 s | 17.8 core-min |
-| `signoff run signoff/cim_column.toml`, whole, with two laid-out cells and the pair's schematic, 49 bench runs and one fault | 31 s | 2.3 core-min |
-| .ci/run on a fresh clone, all stages | 3 min 2 s | 8.3 core-min |
+| `signoff run signoff/cim_column.toml`, whole, with the bitcell, the stack and the pair laid out, the pair's nine runs on its extracted netlist and two faults | 4 min 58 s | 23.9 core-min |
+| .ci/run on a fresh clone, all stages | 8 min 34 s | 28.2 core-min |
 | `trumirrorsizer size designs/cim_column.tcl`, the bitcell and the pair | 42 s | 2.9 core-min |
 | `trumirrorsizer schematics`, mostly the routing of si_cell | 36 s | 0.6 core-min |
