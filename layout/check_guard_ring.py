@@ -227,7 +227,9 @@ def ring_checks(report, kind, shapes, nets, ring_region, target, supply):
     contacts = shapes.region("Cont").inside(ring_region)
     if contacts.is_empty():
         report.failed(f"{kind} ring has no contacts")
-    elif enclosing(contacts.sized(half_gap), target):
+    # Contacts grow along x and along y apart, so that two contacts diagonal
+    # across an empty corner stay unjoined.
+    elif enclosing(contacts.sized(half_gap, 0) + contacts.sized(0, half_gap), target):
         report.passed(f"{kind} ring contacts closed, no gap over {GAP:.2f} um ({contacts.count()} contacts)")
     else:
         report.failed(f"{kind} ring contacts open: a gap between contacts exceeds {GAP:.2f} um")

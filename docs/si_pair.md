@@ -214,7 +214,7 @@ The halved memory escapes because each cell samples and delivers through its own
 
 The hold states of design review R11 are drawn in the circuit: in hold the memory gate sees S2 with A on its far side, S2's dummy with both ends on the gate, and C2 to F, which S2' leaves floating with A on its far side; no device on a held gate has a rail across it, and both cells go through the same phases. The droop row pair_droop is the run that covers this on the extracted pair (0.367% at ff, 125 C). tests/si_pair_hold.test is a bench-side copy of the pair bench whose cells pull A to VSS through a kit NMOS while SO is high, so that S2 has a rail across it in hold: at ff, 125 C on the schematic the droop rises from 0.34% to 0.71% of full scale in the memory cell and from 0.26% to 0.63% in the reference cell, and the test requires at least 1.5 times the product's droop.
 
-The fault guard_ring_deleted is a patch of layout/si_pair.py, tests/faults/guard_ring_deleted.patch, that draws no n-tap ring around the memory group. signoff's fault run applies it, remakes the GDS and requires `make check-guard-ring` to fail and name the missing ring. The check itself (layout/check_guard_ring.py) reads the GDS and requires a closed n-tap ring with contacts and Metal1 around the memory group inside its n-well, tied to VDD, and a closed p-tap ring around it tied to VSS. Its cases in tests/guard_ring.test draw small layouts: a ring with a one-contact gap, a ring of the wrong tap type, a ring beside the group, rings not tied or tied to the wrong supply, a missing file, a file cut short, and a missing cell or layer fail, and the drawn si_pair passes. One case fails and is listed in signoff/pending: a ring whose corner contact is left out passes, because the contacts on either side of the corner lie 0.25 um apart across it, inside the 0.30 um gap that the check allows.
+The fault guard_ring_deleted is a patch of layout/si_pair.py, tests/faults/guard_ring_deleted.patch, that draws no n-tap ring around the memory group. signoff's fault run applies it, remakes the GDS and requires `make check-guard-ring` to fail and name the missing ring. The check itself (layout/check_guard_ring.py) reads the GDS and requires a closed n-tap ring with contacts and Metal1 around the memory group inside its n-well, tied to VDD, and a closed p-tap ring around it tied to VSS. Its cases in tests/guard_ring.test draw small layouts: a ring with a one-contact gap, a ring of the wrong tap type, a ring beside the group, rings not tied or tied to the wrong supply, a missing file, a file cut short, and a missing cell or layer fail, and the drawn si_pair passes. A ring whose corner contact is left out must fail too. The contacts on either side of such a corner lie 0.25 um apart across it, inside the 0.30 um gap that the check allows, so the check bridges gaps along x and along y apart and never across a corner.
 
 ## 10. Checks of the predictions
 
