@@ -126,7 +126,7 @@ layout/si_pair.py draws the pair through the kit's SG13_dev PCells, from the pai
 
 The memory group holds the four 5u/1u units of each cell's memory, A of the memory cell and B of the reference cell, in one row in the order D A B B A A B B A D. The units of A stand at places 1, 4, 5 and 8 and those of B at 2, 3, 6 and 7, so both centroids fall on the middle of the row at 4.5. The generator refuses an order whose centroids are off. D are the two dummy units MDM with every terminal at VDD, so that each unit has a neighbour of the same kind on both sides. The group sits in its own n-well inside a closed n-tap ring with contacts at 0.34 um pitch and Metal1 all round, tied to VDD, and the whole pair sits inside a closed p-tap ring tied to VSS. `make check-guard-ring` reads the GDS and requires both rings (section 9).
 
-Each cell's other devices stand in four NMOS rows with p-tap rails to VSS and one PMOS row in an n-well with an n-tap rail to VDD. The reference cell's rows are the memory cell's mirrored piece by piece, so that every piece has the same neighbours in both cells. Gate pads lie below each row and source and drain pads above it, each joined by a Metal2 stub to a Metal3 track in the channel between rows. Each net has a Metal4 trunk that joins its channels. Each cell's CIN, CC, C2 and C1 is its own cap_cmim in a band beside the memory group, above every row. No signal wire runs under a plate, and only the Metal1 lead from the VDD strap to the n-tap ring passes under the memory cell's CIN.
+Each cell's other devices stand in four NMOS rows with p-tap rails to VSS and one PMOS row in an n-well with an n-tap rail to VDD. The reference cell's rows are the memory cell's mirrored piece by piece, so that every piece has the same neighbours in both cells. Gate pads lie below each row and source and drain pads above it, each joined by a Metal2 stub to a Metal3 track in the channel between rows. A net that reaches more than one channel, or a pin, has a Metal4 trunk that joins them. Each cell's CIN, CC, C2 and C1 is its own cap_cmim in a band beside the memory group, above every row. No signal wire runs under a plate, and only the Metal1 lead from the VDD strap to the n-tap ring passes under the memory cell's CIN.
 
 The routing sorts the nets into three classes by how they move, and keeps them apart by the free tracks and trunk pitches of the table below.
 
