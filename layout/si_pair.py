@@ -330,26 +330,24 @@ def rail_net(kind):
     return "VSS" if kind == "nmos" else "VDD"
 
 
+def columns(piece, layer, shift):
+    """Boxes of one layer of a piece from the left, one for each x."""
+    boxes = sorted((item.moved(shift) for item in piece.shapes.layers[layer]), key=lambda item: item.left)
+    unique = []
+    for item in boxes:
+        if not unique or abs(item.left - unique[-1].left) > 1e-6:
+            unique.append(item)
+    return unique
+
+
 pins = []
 for index, (kind, pieces) in enumerate(row_list):
     for piece in pieces:
         shift = pya.DVector(piece.left - piece.shapes.bbox("Activ").left, 0)
-        piece.strips = sorted((item.moved(shift) for item in piece.shapes.layers["Metal1"]),
-                              key=lambda item: item.left)
-        unique = []
-        for item in piece.strips:
-            if not unique or abs(item.left - unique[-1].left) > 1e-6:
-                unique.append(item)
-        piece.strips = unique
+        piece.strips = columns(piece, "Metal1", shift)
         if len(piece.strips) != piece.fingers + 1:
             fail(NAME, f"{piece.device}: the PCell drew {len(piece.strips)} strips for {piece.fingers} fingers")
-        piece.gates = sorted((item.moved(shift) for item in piece.shapes.layers["GatPoly"]),
-                             key=lambda item: item.left)
-        unique = []
-        for item in piece.gates:
-            if not unique or abs(item.left - unique[-1].left) > 1e-6:
-                unique.append(item)
-        piece.gates = unique
+        piece.gates = columns(piece, "GatPoly", shift)
         piece.gate_x = snap((piece.gates[0].left + piece.gates[-1].right) / 2)
         if piece.fingers > 1:
             piece.gate_x = snap(piece.gates[0].center().x)
