@@ -89,3 +89,31 @@ set design(pair_fine)            30e-9
 set design(pair_gap)             5e-9
 set design(pair_read)            500e-9
 set design(pair_crossings)       {{ss -40 1.14} {ff 125 1.14}}
+
+# ---------------------------------------------------------------- bias cell
+# The VBN driver's loop capacitor, the capacitor that holds the loop in hold,
+# the cascode gate's capacitor and the filter of VREF's sink, in F. The
+# sections drive VBN while SAMPLE is high, one unit current each; the boosts
+# feed NB and NC in bias units through the first track after power-down.
+set design(bias_loop_cap)        100e-15
+set design(bias_hold_cap)        1e-12
+set design(bias_cascode_cap)     0.5e-12
+set design(bias_filter_cap)      0.5e-12
+set design(bias_sections)        11
+set design(bias_boost)           8
+set design(bias_cascode_boost)   4
+
+# Candidate lengths in um of the reference resistor, which sets VREF = VDD -
+# Vds1 at one bias unit, and of the VBL diode at an eighth of IREF.
+set design(bias_ref_lengths)     {1 1.5 2 3 4 6}
+set design(bias_vbl_lengths)     {10 15 20 25 30}
+
+# The track time and the IN hold time of the bias bench until the read-out
+# sets t_track and t_in_hold: the pair's track and fine phases, and four of
+# its phase gaps. The shares of the read-out's 30 uA budget
+# (architecture, section 3.6) and of the power-down current at 27 C, in A.
+set design(bias_track)           300e-9
+set design(bias_in_hold)         20e-9
+set design(bias_hold_share)      2.5e-6
+set design(bias_track_share)     17.5e-6
+set design(bias_pd_share)        20e-9

@@ -9,3 +9,4 @@ package ifneeded trumirror::sizing    1.0 [list source [file join $dir sizing.tc
 package ifneeded trumirror::cells     1.0 [list source [file join $dir cells.tcl]]
 package ifneeded xschem               1.0 [list source [file join $dir xschem.tcl]]
 package ifneeded trumirror::si_pair   1.0 [list source [file join $dir si_pair.tcl]]
+package ifneeded trumirror::cim_bias  1.0 [list source [file join $dir cim_bias.tcl]]

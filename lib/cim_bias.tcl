@@ -1,0 +1,773 @@
+# ==========================================================================
+# cim_bias.tcl  sizes the read-out's bias cell: VBN driver, references, power-down
+# ==========================================================================
+package provide trumirror::cim_bias 1.0
+package require trumirror::ngspice
+package require trumirror::oppoint
+package require trumirror::si_pair
+
+namespace eval cim_bias {
+    variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+
+    variable ports {
+        {IREF   in}    {PD     in}    {SAMPLE in}    {VBN    out}   {VBL    out}
+        {VREF   out}   {NB     out}   {NC     out}   {PB     out}   {PRM    out}
+        {PRR    out}   {VDD    inout} {VSS    inout}
+    }
+
+    # name, role, type, then drain gate source bulk, or the two plates of a
+    # capacitor with the top plate first and two empty fields.
+    variable devices {
+        MLI1  gate_n        nmos PDB   PD     VSS   VSS
+        MLI2  gate_p        pmos PDB   PD     VDD   VDD
+        MLN1  stack_n       nmos SB    SAMPLE LNM   VSS
+        MLN2  stack_n       nmos LNM   PDB    VSS   VSS
+        MLN3  stack_p       pmos SB    SAMPLE VDD   VDD
+        MLN4  stack_p       pmos SB    PDB    VDD   VDD
+        MLI3  gate_n        nmos S     SB     VSS   VSS
+        MLI4  gate_p        pmos S     SB     VDD   VDD
+        MLH1  stack_n       nmos HB    SB     LHM   VSS
+        MLH2  stack_n       nmos LHM   PDB    VSS   VSS
+        MLH3  stack_p       pmos HB    SB     VDD   VDD
+        MLH4  stack_p       pmos HB    PDB    VDD   VDD
+        MLH5  gate_n        nmos H     HB     VSS   VSS
+        MLH6  gate_p        pmos H     HB     VDD   VDD
+        MLW1  latch_reset   nmos WK    H      VSS   VSS
+        MLWC  latch_cap     nmos VSS   WK     VSS   VSS
+        MLW2  gate_n        nmos WK    WKB    VSS   VSS
+        MLW3  stack_p       pmos WK    WKB    LW1   VDD
+        MLW4  stack_p       pmos LW1   H      VDD   VDD
+        MLW5  gate_n        nmos WKB   PD     VSS   VSS
+        MLW6  gate_n        nmos WKB   WK     VSS   VSS
+        MLW7  stack_p       pmos WKB   WK     LW2   VDD
+        MLW8  stack_p       pmos LW2   PD     VDD   VDD
+        MLE1  gate_n        nmos WKE   WKB    VSS   VSS
+        MLE2  gate_n        nmos WKE   PD     VSS   VSS
+        MLE3  stack_p       pmos WKE   PD     LE1   VDD
+        MLE4  stack_p       pmos LE1   WKB    VDD   VDD
+        MLE5  gate_n        nmos WKEB  WKE    VSS   VSS
+        MLE6  gate_p        pmos WKEB  WKE    VDD   VDD
+        MLD1  delay_n       nmos WKD1  WKE    VSS   VSS
+        MLD2  delay_p       pmos WKD1  WKE    VDD   VDD
+        MLD3  delay_n       nmos WKD   WKD1   VSS   VSS
+        MLD4  delay_p       pmos WKD   WKD1   VDD   VDD
+        MLD5  gate_n        nmos WKDB  WKD    VSS   VSS
+        MLD6  gate_p        pmos WKDB  WKD    VDD   VDD
+        MDV0  divider       pmos VSS   VSS    P1    P1
+        MDV1  divider       pmos P1    P1     P2    P2
+        MDV2  divider       pmos P2    P2     PRM   PRM
+        MDV3  divider       pmos PRM   PRM    PRR   PRR
+        MDV4  divider       pmos PRR   PRR    P5    P5
+        MDV5  divider       pmos P5    P5     VDD   VDD
+        MIS   switch_n      nmos IREF  PD     VSS   VSS
+        MIP   switch_p      pmos X     PD     IREF  VDD
+        MXP   preset_p      pmos X     PDB    PRR   VDD
+        MC    cascode       nmos X     VC     R     VSS
+        MRP   switch_n      nmos R     PD     VBL   VSS
+        MR1   unit          nmos R     VBN    R1    VSS
+        MR2   unit          nmos R1    VBN    VSS   VSS
+        CX    loop_cap      cap  X     VSS    -     -
+        CH    hold_cap      cap  XH    VSS    -     -
+        MHS   preset_p      pmos XH    HB     X     VDD
+        MDS   drain_switch  pmos DS    SB     VDD   VDD
+        MF    section       nmos DS    X      VBN   VSS
+        MSK   section_sink  nmos VBN   NSS    VSS   VSS
+        MKD   switch_p      pmos DK    PD     VDD   VDD
+        MK    keeper        nmos DK    X      VBN   VSS
+        MKS   keeper_sink   nmos VBN   NS     VSS   VSS
+        MVC   clamp_n       nmos VBN   PD     VSS   VSS
+        MCP1  unit          nmos PBD   VBN    CP1   VSS
+        MCP2  unit          nmos CP1   VBN    VSS   VSS
+        MPB   bias_p4       pmos PBD   PBD    VDD   VDD
+        MPBS  switch_p      pmos PB    PD     PBD   VDD
+        MMNS  bias_p        pmos NSF   PB     VDD   VDD
+        MNSW  feed_switch   pmos NS    PD     NSF   VDD
+        MNS   sink_diode    nmos NS    NS     VSS   VSS
+        MNSC  clamp_n       nmos NS    PD     VSS   VSS
+        MMNF  bias_p4       pmos NF    PB     VDD   VDD
+        MNFS  switch_p      pmos NSS   SB     NF    VDD
+        MNSS  section_diode nmos NSS   NSS    VSS   VSS
+        MMNB  bias_p        pmos NBF   PB     VDD   VDD
+        MNBW  feed_switch   pmos NB    PD     NBF   VDD
+        MNB   bias_n        nmos NB    NB     VSS   VSS
+        MNBC  clamp_n       nmos NB    PD     VSS   VSS
+        MMBB  boost_p       pmos BS    PB     VDD   VDD
+        MBS1  boost_switch  pmos BF    WKDB   BS    VDD
+        MBD   boost_n       nmos BF    BF     VSS   VSS
+        MBS2  boost_switch  nmos BF    WKE    NB    VSS
+        MBS3  boost_switch  pmos NB    WKEB   BF    VDD
+        MMNC  bias_p        pmos NCF   PB     VDD   VDD
+        MNCW  feed_switch   pmos NC    PD     NCF   VDD
+        MNC   bias_cascode  nmos NC    NC     VSS   VSS
+        MNCC  clamp_n       nmos NC    PD     VSS   VSS
+        MMCB  cboost_p      pmos CS    PB     VDD   VDD
+        MCS1  cboost_feed   pmos CF    WKDB   CS    VDD
+        MCD   cboost_n      nmos CF    CF     VSS   VSS
+        MCS2  cboost_switch nmos CF    WKE    NC    VSS
+        MCS3  cboost_switch pmos NC    WKEB   CF    VDD
+        MMVC  bias_half     pmos VCF   PB     VDD   VDD
+        MVCS  feed_switch   pmos VC    PD     VCF   VDD
+        CVC   cascode_cap   cap  VC    VSS    -     -
+        MVCD  cascode_copy  nmos VC    VC     VB0   VSS
+        MVB1  vbl_diode     nmos VB0   VB0    VB1   VSS
+        MVB2  vbl_diode     nmos VB1   VB0    VB2   VSS
+        MVB3  stack_switch  nmos VB2   PDB    VSS   VSS
+        MVF   cascode_copy  nmos VDD   VC     VBL   VSS
+        MVFS  bias_n8       nmos VBL   NB     VSS   VSS
+        MRR   ref_resistor  pmos VREF  VSS    VDD   VDD
+        MRF1  filter        pmos NC    PD     RF1   VDD
+        MRF2  filter        pmos RF1   PD     RF2   VDD
+        MRF3  filter        pmos RF2   PD     RF3   VDD
+        MRF4  filter        pmos RF3   PD     NCR   VDD
+        CRF   filter_cap    cap  NCR   VSS    -     -
+        MRSW  switch_n      nmos VREF  PDB    RSD   VSS
+        MRS   bias_cascode  nmos RSD   NCR    VSS   VSS
+    }
+
+    # Roles kept at these sizes, in um. The unit source and its replica take
+    # the bitcell's unit; the capacitors, the sections and the boosts come
+    # from the design file; the reference resistor and the VBL diode are
+    # chosen from operating points.
+    variable fixed {
+        gate_n        {w 0.3  l 0.13 ng 1 m 1}
+        gate_p        {w 0.6  l 0.13 ng 1 m 1}
+        stack_n       {w 0.6  l 0.13 ng 1 m 1}
+        stack_p       {w 0.6  l 0.13 ng 1 m 1}
+        latch_reset   {w 0.15 l 2    ng 1 m 1}
+        latch_cap     {w 1    l 1    ng 1 m 1}
+        delay_n       {w 0.15 l 1    ng 1 m 1}
+        delay_p       {w 0.15 l 1    ng 1 m 1}
+        divider       {w 1    l 1    ng 1 m 1}
+        switch_n      {w 0.3  l 0.13 ng 1 m 1}
+        switch_p      {w 1    l 0.13 ng 1 m 1}
+        preset_p      {w 0.5  l 0.13 ng 1 m 1}
+        clamp_n       {w 0.5  l 0.13 ng 1 m 1}
+        feed_switch   {w 0.5  l 0.13 ng 1 m 1}
+        stack_switch  {w 1    l 0.13 ng 1 m 1}
+        cascode       {w 1    l 1    ng 1 m 1}
+        drain_switch  {w 4    l 0.13 ng 1 m 1}
+        section       {w 1    l 0.13 ng 1 m 1}
+        section_sink  {w 2    l 0.3  ng 1 m 1}
+        section_diode {w 2    l 0.3  ng 1 m 1}
+        keeper        {w 1    l 0.13 ng 1 m 1}
+        keeper_sink   {w 2    l 0.3  ng 1 m 1}
+        sink_diode    {w 0.5  l 0.3  ng 1 m 1}
+        bias_p        {w 1    l 2    ng 1 m 1}
+        bias_p4       {w 1    l 2    ng 1 m 4}
+        bias_half     {w 0.5  l 2    ng 1 m 1}
+        bias_n        {w 1    l 4    ng 1 m 1}
+        bias_n8       {w 1    l 8    ng 1 m 1}
+        bias_cascode  {w 0.25 l 8    ng 1 m 1}
+        boost_p       {w 1    l 2    ng 1 m 1}
+        boost_n       {w 1    l 4    ng 1 m 1}
+        boost_switch  {w 0.3  l 0.13 ng 1 m 1}
+        cboost_p      {w 1    l 2    ng 1 m 1}
+        cboost_n      {w 0.25 l 8    ng 1 m 1}
+        cboost_feed   {w 2    l 0.13 ng 1 m 1}
+        cboost_switch {w 1    l 0.13 ng 1 m 1}
+        cascode_copy  {w 0.15 l 1.2  ng 1 m 1}
+        filter        {w 0.15 l 10   ng 1 m 1}
+    }
+
+    # Roles that work in their linear region, or as switches, by design
+    variable linear {gate_n gate_p stack_n stack_p latch_reset latch_cap delay_n delay_p switch_n switch_p
+        preset_p clamp_n feed_switch stack_switch drain_switch boost_switch cboost_feed cboost_switch
+        ref_resistor filter}
+}
+
+# ==========================================================================
+# sizes
+# ==========================================================================
+
+proc cim_bias::role_sizes {design unit density} {
+    variable fixed
+    set sizes [dict create]
+    dict for {role size} $fixed {
+        dict set sizes $role $size
+    }
+    # The replica and the copy are the bitcell's unit source, one segment a device.
+    if {[dict get $unit segments] != 2} {
+        error "cim_bias draws the unit source as two segments, the sizes hold [dict get $unit segments]"
+    }
+    dict set sizes unit [dict create w [dict get $unit w] l [dict get $unit l] ng 1 m 1]
+    dict set sizes section m [expr {int([dict get $design bias_sections])}]
+    dict set sizes section_sink m [expr {int([dict get $design bias_sections])}]
+    dict set sizes boost_p m [expr {int([dict get $design bias_boost])}]
+    dict set sizes boost_n m [expr {int([dict get $design bias_boost])}]
+    dict set sizes cboost_p m [expr {int([dict get $design bias_cascode_boost])}]
+    dict set sizes cboost_n m [expr {int([dict get $design bias_cascode_boost])}]
+    foreach {role key} {loop_cap bias_loop_cap hold_cap bias_hold_cap cascode_cap bias_cascode_cap
+            filter_cap bias_filter_cap} {
+        set side [si_pair::mim_side [dict get $design $key] $density]
+        dict set sizes $role [dict create w $side l $side]
+    }
+    return $sizes
+}
+
+# Series segments of at most the kit's 10 um for a length
+proc cim_bias::segments {length} {
+    set count [expr {int(ceil($length / 10.0 - 1e-9))}]
+    return [list $count [expr {$length / double($count)}]]
+}
+
+# One deck a condition: every reference-resistor and VBL-diode candidate at
+# its current, and the replica, a section and a unit line at the unit
+# current, printed as '@fig NAME VALUE'.
+proc cim_bias::study_deck {design sizes condition replica} {
+    lassign $condition corner temp vdd
+    set unit [dict get $design pair_bias_unit]
+    set iref [dict get $design lsb]
+    set vbl [dict get $design vbl]
+    set u [dict get $sizes unit]
+    set usize "w=[dict get $u w]u l=[dict get $u l]u"
+    set lines [list "cim_bias study, [si_pair::label $condition]" \
+        ".lib cornerMOSlv.lib mos_$corner" ".temp $temp" "vvdd VDD 0 $vdd"]
+    set prints {}
+    foreach length [dict get $design bias_ref_lengths] {
+        set tag [string map {. p} $length]
+        lappend lines "ir$tag R$tag 0 $unit" "xr$tag R$tag 0 VDD VDD sg13_lv_pmos w=0.15u l=${length}u"
+        lappend prints "let value = $vdd - v(R$tag)" "echo \"@fig vds1.$tag \$&value\""
+    }
+    foreach length [dict get $design bias_vbl_lengths] {
+        set tag [string map {. p} $length]
+        lassign [segments $length] count piece
+        lappend lines "il$tag 0 L$tag [expr {$iref / 8.0}]"
+        set top L$tag
+        for {set k 1} {$k <= $count} {incr k} {
+            set bottom [expr {$k == $count ? 0 : "L${tag}_$k"}]
+            lappend lines "xl${tag}_$k $top L$tag $bottom 0 sg13_lv_nmos w=0.15u l=[format %.4g $piece]u"
+            set top $bottom
+        }
+        lappend prints "let value = v(L$tag)" "echo \"@fig vbl.$tag \$&value\""
+    }
+    # The unit line's gate capacitance at the replica's VBN, drain at VBL
+    lappend lines "vg G 0 [dict get $replica vgs]" "vd RD 0 $vbl" \
+        "xr1 RD G RM 0 sg13_lv_nmos $usize" "xr2 RM G 0 0 sg13_lv_nmos $usize"
+    lappend prints "let value = @n.xr1.nsg13_lv_nmos\[cgg\] + @n.xr2.nsg13_lv_nmos\[cgg\]" \
+        "echo \"@fig cunit \$&value\""
+    set control [concat .control op $prints .endc]
+    return [join [concat $lines $control .end] \n]
+}
+
+proc cim_bias::size {design unit} {
+    set density [si_pair::mim_density]
+    set sizes [role_sizes $design $unit $density]
+    set conditions [si_pair::conditions $design]
+
+    # The replica at IREF with its drain at VBL, and one section at the unit
+    # current across VDD less VBN, from single-device operating points
+    set u [dict get $sizes unit]
+    set s [dict get $sizes section]
+    set points [list [dict create type nmos w [dict get $u w] l [dict get $u l] segments 2 \
+        vds [dict get $design vbl] id [dict get $design lsb]]]
+    set tables [oppoint::tables [lmap c $conditions {lrange $c 0 1}] $points]
+    set sections {}
+    foreach condition $conditions table $tables {
+        set vbn [dict get [lindex $table 0] vgs]
+        lappend sections [list [dict create type nmos w [dict get $s w] l [dict get $s l] \
+            vds [expr {[lindex $condition 2] - $vbn}] id [dict get $design lsb]]]
+    }
+    set section_tables [oppoint::tables_each [lmap c $conditions {lrange $c 0 1}] $sections]
+    set jobs {}
+    foreach condition $conditions table $tables {
+        lassign $condition corner temp
+        lappend jobs "bias-$corner-[string map {- m} $temp]" [study_deck $design $sizes $condition [lindex $table 0]]
+    }
+    set results [ngspice::run_all $jobs]
+    set rows {}
+    foreach condition $conditions table $tables section $section_tables {
+        lassign $condition corner temp
+        set figures [dict get $results "bias-$corner-[string map {- m} $temp]"]
+        dict set figures condition $condition
+        dict set figures vbn [dict get [lindex $table 0] vgs]
+        dict set figures gm [dict get [lindex $table 0] gm]
+        dict set figures gsec [dict get [lindex $section 0] gm]
+        lappend rows $figures
+    }
+
+    # The reference resistor and the VBL diode nearest their targets at tt, 27 C
+    set typical [lsearch -inline -index 1 [lmap row $rows {list $row [lrange [dict get $row condition] 0 1]}] {tt 27}]
+    if {$typical eq ""} {
+        error "cim_bias sizes at tt, 27 C, which the design's corners and temperatures do not hold"
+    }
+    set typical [lindex $typical 0]
+    set chosen [dict create]
+    foreach {role list key target} [list ref_resistor bias_ref_lengths vds1 [dict get $design pair_vds1] \
+            vbl_diode bias_vbl_lengths vbl [dict get $design vbl]] {
+        set best {}
+        foreach length [dict get $design $list] {
+            set value [dict get $typical $key.[string map {. p} $length]]
+            set distance [expr {abs($value - $target)}]
+            if {$best eq "" || $distance < [lindex $best 1]} {
+                set best [list $length $distance]
+            }
+        }
+        dict set chosen $role [lindex $best 0]
+    }
+    dict set sizes ref_resistor [dict create w 0.15 l [dict get $chosen ref_resistor] ng 1 m 1]
+    lassign [segments [dict get $chosen vbl_diode]] count piece
+    if {$count != 2} {
+        error "cim_bias draws the VBL diode as two segments, the chosen length [dict get $chosen vbl_diode] um needs $count"
+    }
+    dict set sizes vbl_diode [dict create w 0.15 l [format %.4g $piece] ng 1 m 1]
+
+    # Predictions at each point
+    set loop [expr {[si_pair::mim_capacitance [dict get $sizes loop_cap w] $density]}]
+    set predictions {}
+    foreach row $rows {
+        set gm [dict get $row gm]
+        set line [expr {([dict get $design codes] * 2 + 2 + 2) * [dict get $row cunit] / 2.0}]
+        set gsec [expr {[dict get $row gsec] * ([dict get $design bias_sections] + 1)}]
+        lappend predictions [dict create condition [dict get $row condition] \
+            vds1 [dict get $row vds1.[string map {. p} [dict get $chosen ref_resistor]]] \
+            vbl [dict get $row vbl.[string map {. p} [dict get $chosen vbl_diode]]] \
+            vbn [dict get $row vbn] gm $gm line $line \
+            loop_tau [expr {$loop / $gm}] line_tau [expr {$line / $gsec}] \
+            diode_tau [expr {$line / $gm}]]
+    }
+    return [dict create sizes $sizes rows $rows chosen $chosen predictions $predictions \
+        currents [currents $design]]
+}
+
+# The cell's own supply current in each phase, from the unit and bias
+# currents of its branches: IREF is counted apart, as the bench does.
+proc cim_bias::currents {design} {
+    set iref [dict get $design lsb]
+    set unit [dict get $design pair_bias_unit]
+    set sections [dict get $design bias_sections]
+    # always: PB diode at IREF, keeper sink 4 units, NS, NB, NC feeds, VC feed and VBL follower at half a unit each, VREF 1 unit
+    set always [expr {$iref + 4 * $unit + $unit + $unit + $unit + 0.5 * $unit + 0.5 * $unit + $unit}]
+    set track [expr {$always + $sections * $iref + 4 * $unit}]
+    set wake [expr {$track + ([dict get $design bias_boost] + [dict get $design bias_cascode_boost]) * $unit}]
+    return [dict create hold $always track $track wake $wake iref $iref]
+}
+
+# ==========================================================================
+# report
+# ==========================================================================
+
+proc cim_bias::report {design result} {
+    set lines {}
+    lappend lines "Sizing report of cim_bias, written by trumirrorsizer size" ""
+    lappend lines "Reference resistor (0.15 um PMOS, gate at VSS) at one bias unit: VDD - VREF in mV"
+    set lengths [dict get $design bias_ref_lengths]
+    lappend lines [format "%-16s %s" point [join [lmap l $lengths {format "L=%-6s" $l}] " "]]
+    foreach row [dict get $result rows] {
+        lappend lines [format "%-16s %s" [si_pair::label [dict get $row condition]] \
+            [join [lmap l $lengths {format "%-8.1f" [expr {1e3 * [dict get $row vds1.[string map {. p} $l]]}]}] " "]]
+    }
+    lappend lines "chosen L = [dict get $result chosen ref_resistor] um, nearest [dict get $design pair_vds1] V at tt, 27 C" ""
+    lappend lines "VBL diode (0.15 um NMOS, two segments) at an eighth of IREF: VBL in mV"
+    set lengths [dict get $design bias_vbl_lengths]
+    lappend lines [format "%-16s %s" point [join [lmap l $lengths {format "L=%-6s" $l}] " "]]
+    foreach row [dict get $result rows] {
+        lappend lines [format "%-16s %s" [si_pair::label [dict get $row condition]] \
+            [join [lmap l $lengths {format "%-8.1f" [expr {1e3 * [dict get $row vbl.[string map {. p} $l]]}]}] " "]]
+    }
+    lappend lines "chosen L = [dict get $result chosen vbl_diode] um, nearest [dict get $design vbl] V at tt, 27 C" ""
+    lappend lines "Predictions: replica at IREF with its drain at VBL, the VBN line of 16 cells, the replica and its copy"
+    lappend lines [format "%-16s %8s %9s %9s %10s %10s %11s" point VBN_V gm_uA/V line_pF loop_ns line_ns diode_ns]
+    foreach p [dict get $result predictions] {
+        lappend lines [format "%-16s %8.3f %9.2f %9.3f %10.1f %10.1f %11.1f" [si_pair::label [dict get $p condition]] \
+            [dict get $p vbn] [expr {1e6 * [dict get $p gm]}] [expr {1e12 * [dict get $p line]}] \
+            [expr {1e9 * [dict get $p loop_tau]}] [expr {1e9 * [dict get $p line_tau]}] \
+            [expr {1e9 * [dict get $p diode_tau]}]]
+    }
+    lappend lines "" "loop_ns: the loop capacitor over the replica's gm; line_ns: the line over the gm of the"
+    lappend lines "sections and the keeper; diode_ns: the line over the replica's gm, the plain diode of design review R10."
+    set c [dict get $result currents]
+    lappend lines "" [format "Predicted supply current, IREF apart: hold %.2f uA, track %.2f uA, first track after wake %.2f uA" \
+        [expr {1e6 * [dict get $c hold]}] [expr {1e6 * [dict get $c track]}] [expr {1e6 * [dict get $c wake]}]]
+    return "[join $lines \n]\n"
+}
+
+# ==========================================================================
+# netlist text for the tool's own decks
+# ==========================================================================
+
+proc cim_bias::size_text {size} {
+    set words [list w=[dict get $size w]u l=[dict get $size l]u]
+    foreach key {ng m} {
+        lappend words $key=[expr {[dict exists $size $key] ? [dict get $size $key] : 1}]
+    }
+    return [join $words]
+}
+
+# The cell as a subcircuit. Replace maps a device name to lines that stand in
+# for it, for the bench-side copies of the tests only.
+proc cim_bias::subckt {name sizes {replace {}}} {
+    variable models
+    variable devices
+    variable ports
+    set lines [list ".subckt $name [join [lmap port $ports {lindex $port 0}]]"]
+    foreach {device role type a b c d} $devices {
+        if {[dict exists $replace $device]} {
+            lappend lines {*}[dict get $replace $device]
+            continue
+        }
+        if {![dict exists $sizes $role]} {
+            error "the sizes hold no $role of cim_bias"
+        }
+        set size [dict get $sizes $role]
+        if {$type eq "cap"} {
+            lappend lines [format "X%s %s %s cap_cmim w=%.8g l=%.8g m=1" $device $a $b \
+                [expr {[dict get $size w] * 1e-6}] [expr {[dict get $size l] * 1e-6}]]
+            continue
+        }
+        lappend lines "X$device $a $b $c $d [dict get $models $type] [size_text $size]"
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+# ==========================================================================
+# schematic
+# ==========================================================================
+
+# Sheet positions {x y rotation flip} by function, from left to right: the
+# logic of the phases and the wake latch, the preset divider, the IREF input
+# with the replica and the loop capacitors, the output sections and the
+# keeper, the copy into the PB diode, the PB mirrors over the diodes of NS,
+# NSS, NB and NC with their wake boosts, the VBL and VC stack, and VREF.
+namespace eval cim_bias {
+    variable places {
+        MLI2 {-3600 -600 0 0}  MLI1 {-3600 -440 0 0}
+        MLN3 {-3440 -600 0 0}  MLN4 {-3280 -600 0 0}  MLN1 {-3440 -440 0 0}  MLN2 {-3440 -300 0 0}
+        MLI4 {-3120 -600 0 0}  MLI3 {-3120 -440 0 0}
+        MLH3 {-2960 -600 0 0}  MLH4 {-2800 -600 0 0}  MLH1 {-2960 -440 0 0}  MLH2 {-2960 -300 0 0}
+        MLH6 {-2640 -600 0 0}  MLH5 {-2640 -440 0 0}
+        MLW4 {-3600    0 0 0}  MLW3 {-3600  140 0 0}  MLW1 {-3600  300 0 0}  MLW2 {-3440  300 0 0}
+        MLWC {-3280  300 0 0}
+        MLW8 {-3120    0 0 0}  MLW7 {-3120  140 0 0}  MLW5 {-3120  300 0 0}  MLW6 {-2960  300 0 0}
+        MLE4 {-2800    0 0 0}  MLE3 {-2800  140 0 0}  MLE1 {-2800  300 0 0}  MLE2 {-2640  300 0 0}
+        MLE6 {-3600  600 0 0}  MLE5 {-3600  760 0 0}
+        MLD2 {-3440  600 0 0}  MLD1 {-3440  760 0 0}  MLD4 {-3280  600 0 0}  MLD3 {-3280  760 0 0}
+        MLD6 {-3120  600 0 0}  MLD5 {-3120  760 0 0}
+        MDV5 {-2400 -600 0 0}  MDV4 {-2400 -440 0 0}  MDV3 {-2400 -280 0 0}  MDV2 {-2400 -120 0 0}
+        MDV1 {-2400   40 0 0}  MDV0 {-2400  200 0 0}
+        MIP  {-2160 -600 0 0}  MIS  {-2160 -440 0 0}  MXP  {-2000 -600 0 0}
+        MC   {-2000 -280 0 0}  MRP  {-2160 -120 0 0}  MR1  {-2000  -80 0 0}  MR2  {-2000   80 0 0}
+        CX   {-1840 -280 0 0}  MHS  {-1700 -600 0 0}  CH   {-1700 -280 0 0}
+        MDS  {-1480 -600 0 0}  MF   {-1480 -440 0 0}  MSK  {-1480  200 0 0}
+        MKD  {-1320 -600 0 0}  MK   {-1320 -440 0 0}  MKS  {-1320  200 0 0}  MVC  {-1160  200 0 0}
+        MPB  { -960 -600 0 0}  MPBS { -960 -440 0 0}  MCP1 { -960  -80 0 0}  MCP2 { -960   80 0 0}
+        MMNS { -760 -600 0 0}  MNSW { -760 -440 0 0}  MNS  { -760  200 0 0}  MNSC { -600  200 0 0}
+        MMNF { -440 -600 0 0}  MNFS { -440 -440 0 0}  MNSS { -440  200 0 0}
+        MMNB { -280 -600 0 0}  MNBW { -280 -440 0 0}  MNB  { -280  200 0 0}  MNBC { -120  200 0 0}
+        MMBB {   40 -600 0 0}  MBS1 {   40 -440 0 0}  MBS2 {   40 -120 0 0}  MBS3 {  200 -120 0 0}
+        MBD  {   40  200 0 0}
+        MMNC {  400 -600 0 0}  MNCW {  400 -440 0 0}  MNC  {  400  200 0 0}  MNCC {  560  200 0 0}
+        MMCB {  720 -600 0 0}  MCS1 {  720 -440 0 0}  MCS2 {  720 -120 0 0}  MCS3 {  880 -120 0 0}
+        MCD  {  720  200 0 0}
+        MMVC { 1080 -600 0 0}  MVCS { 1080 -440 0 0}  CVC  { 1240 -440 0 0}  MVCD { 1080 -200 0 0}
+        MVB1 { 1080  -40 0 0}  MVB2 { 1080  120 0 0}  MVB3 { 1080  280 0 0}
+        MVF  { 1400 -200 0 0}  MVFS { 1400  120 0 0}
+        MRR  { 1640 -600 0 0}  MRS  { 1640  200 0 0}
+        MRSW { 1640   40 0 0}  MRF1 { 1800 -440 0 0}  MRF2 { 1960 -440 0 0}  MRF3 { 2120 -440 0 0}  MRF4 { 2280 -440 0 0}
+        CRF  { 2280 -200 0 0}
+    }
+}
+
+proc cim_bias::schematic {sizes} {
+    variable devices
+    variable places
+    variable ports
+    set instances {}
+    foreach {name role type a b c d} $devices {
+        if {![dict exists $places $name]} {
+            error "cim_bias has no sheet position for $name"
+        }
+        lassign [dict get $places $name] x y rotation flip
+        set pins [expr {$type eq "cap" ? [list c0 $a c1 $b] : [list D $a G $b S $c B $d]}]
+        lappend instances [dict create name $name symbol [dict get $si_pair::symbols $type] \
+            props [si_pair::instance_props $type [dict get $sizes $role]] pins $pins \
+            at [list $x $y] orient [list $rotation $flip]]
+    }
+    return [dict create ports [si_pair::sheet_ports $ports -4000 2600 -600] instances $instances]
+}
+
+# ==========================================================================
+# bench
+# ==========================================================================
+
+# Times of the bench in ns: a sample in operation, t_pd of power-down, the
+# wake at t0 with code 16, a step from code 0 to 16 and one from 16 to 8.
+# The two steps track long enough for I_BL to settle, and the figures read
+# it from half the track time after each step to the track time.
+proc cim_bias::schedule {design} {
+    set track [expr {[dict get $design bias_track] * 1e9}]
+    set in_hold [expr {[dict get $design bias_in_hold] * 1e9}]
+    set long [expr {5 * $track}]
+    set t0 7000.0
+    set rise 8000.0
+    set fall [expr {$rise + $long + 500}]
+    return [dict create track $track in_hold $in_hold long $long \
+        pd_from 2000.0 t0 $t0 rise $rise fall $fall end [expr {$fall + $long + 100}] \
+        read [expr {[dict get $design pair_read] * 1e9}]]
+}
+
+# A piecewise-linear source from a level at 0 and {time level} edges, each
+# taking 1 ns; the level 'vdd' is the supply parameter.
+proc cim_bias::pwl {points} {
+    set level [lindex $points 1]
+    set words [list 0 [level $level]]
+    foreach {time next} [lrange $points 2 end] {
+        lappend words [format %.1fn $time] [level $level] [format %.1fn [expr {$time + 1}]] [level $next]
+        set level $next
+    }
+    return "pwl([join $words { }])"
+}
+
+proc cim_bias::level {value} {
+    return [expr {$value eq "vdd" ? "{vdd}" : $value}]
+}
+
+# The bias cell with the extracted stack of 16 bitcells, BL held at the
+# cell's own VBL by an ideal source, IREF from its own source, and kit
+# devices standing in for the pair's bias devices: J of two cells under its
+# cascode, the regulating amplifiers' sinks and tails, the input
+# amplifiers' tails behind their enables, and the gates on VREF and VBL.
+proc cim_bias::bench_instances {design schedule} {
+    variable ports
+    set s $schedule
+    set t0 [dict get $s t0]
+    set track [dict get $s track]
+    set in_hold [dict get $s in_hold]
+    set rise [dict get $s rise]
+    set fall [dict get $s fall]
+    set long [dict get $s long]
+    set iref [dict get $design lsb]
+    set sample [pwl [list 0 0 500 vdd [expr {500 + $long}] 0 $t0 {vdd} [expr {$t0 + $track}] 0 \
+        $rise {vdd} [expr {$rise + $long}] 0 $fall {vdd} [expr {$fall + $long}] 0]]
+    set enable [pwl [list 0 {vdd} 500 0 [expr {500 + $long}] {vdd} $t0 0 [expr {$t0 + $track}] {vdd} \
+        $rise 0 [expr {$rise + $long}] {vdd} $fall 0 [expr {$fall + $long}] {vdd}]]
+    set released [expr {$t0 + $track + $in_hold}]
+    set low [pwl [list 0 0 500 {vdd} [expr {500 + $long + $in_hold}] 0 [expr {$t0 - 500}] {vdd} \
+        $released 0 $rise {vdd}]]
+    set high [pwl [list 0 0 500 {vdd} [expr {500 + $long + $in_hold}] 0 [expr {$t0 - 500}] {vdd} \
+        $released 0 $rise {vdd} $fall 0]]
+    set sources [list \
+        vvdd     VDD    0 "{vdd}" \
+        vvddb    VDDB   0 "{vdd}" \
+        vvssc    VSSC   0 0 \
+        vwl      WL     0 [pwl {0 0 10 {vdd} 60 0}] \
+        vwbl     WBL    0 "{vdd}" \
+        vwblb    WBLB   0 0 \
+        vpd      PD     0 [pwl [list 0 0 [dict get $s pd_from] {vdd} $t0 0]] \
+        vsample  SAMPLE 0 $sample \
+        venb     ENB    0 $enable \
+        vinlow   INL    0 $low \
+        vinhigh  INH    0 $high \
+        vj       JD     0 0.6 \
+        vsinks   KD     0 0.6 \
+        vtail    TD     0 0.6 \
+        vfollow  FS     0 0.5 \
+        vpair    PS     0 1.0 \
+        virefm   IREFS  IREF 0]
+    set instances {}
+    foreach {name plus minus value} $sources {
+        lappend instances [dict create name $name symbol devices/vsource.sym \
+            props [list value $value] pins [list p $plus m $minus]]
+    }
+    lappend instances [dict create name ebl symbol devices/vcvs.sym props {value 1} \
+        pins [list p BL m 0 cp VBL cm 0]]
+    # The IREF pin carries the capacitance of its route to the chip's bias generator.
+    lappend instances [dict create name ciref symbol devices/capa.sym props {value 50f m 1} pins {p IREF m 0}]
+    lappend instances [dict create name iref symbol devices/isource.sym \
+        props [list value [pwl [list 0 $iref [dict get $s pd_from] 0 $t0 $iref]]] pins [list p 0 m IREFS]]
+    # The pair's bias devices, two cells' worth
+    foreach {name type w l m drain gate source} [list \
+            xj    nmos 1 4 32 JM   NB  0 \
+            xjc   nmos 1 1 32 JD   NC  JM \
+            xsink nmos 1 4 16 KD   NB  0 \
+            xtail pmos 1 2 8  TD   PB  TS \
+            xten  pmos 1 0.13 2 TS ENB VDD \
+            xfol  nmos 0.15 4 2 VDD VREF FS \
+            xin   pmos 2 2 2  0.5V VBL PS] {
+        set bulk [expr {$type eq "pmos" ? "VDD" : 0}]
+        if {$drain eq "0.5V"} {
+            set drain FS
+        }
+        lappend instances [dict create name $name symbol sg13g2_pr/sg13_lv_$type.sym \
+            props [list w ${w}u l ${l}u ng 1 m $m model sg13_lv_$type] \
+            pins [list D $drain G $gate S $source B $bulk]]
+    }
+    set pins {}
+    foreach port $ports {
+        set net [lindex $port 0]
+        lappend pins $net [dict get {IREF IREF PD PD SAMPLE SAMPLE VBN VBN VBL VBL VREF VREF NB NB NC NC PB PB
+            PRM PRM PRR PRR VDD VDDB VSS 0} $net]
+    }
+    lappend instances [dict create name xbias symbol cim_bias.sym props {} pins $pins]
+    set stack [list BL BL VSSC VSSC VBN VBN WBL WBL WBLB WBLB VDD VDD VSS 0]
+    for {set k 0} {$k < 16} {incr k} {
+        lappend stack WL$k WL IN$k [expr {$k < 8 ? "INL" : "INH"}]
+    }
+    lappend instances [dict create name xstack symbol cim_bitcell_stack.sym props {} pins $stack]
+    return $instances
+}
+
+# Control lines of the bench's figures
+proc cim_bias::measures {design schedule} {
+    set s $schedule
+    set t0 [dict get $s t0]
+    set track [dict get $s track]
+    set rise [dict get $s rise]
+    set fall [dict get $s fall]
+    set long [dict get $s long]
+    set codes [dict get $design codes]
+    set full [expr {$codes * [dict get $design lsb]}]
+    set iref [dict get $design lsb]
+    set half [expr {$track / 2.0}]
+    set settle [list [expr {$rise + $long - 0.8 * $track}] [expr {$rise + $long}]]
+    set hold [list [expr {$rise + $long + 100}] [expr {$fall - 50}]]
+    set pd [list [expr {$t0 - 500}] [expr {$t0 - 50}]]
+    set lines [list "let ibl = i(vvssc)" "let ij = i(vj)" "let isink = i(vsinks)" "let itail = -i(vtail)" \
+        "let ibias = -i(vvddb)" "let ires = i(virefm)"]
+    foreach {name vector window} [list \
+            ibl_f ibl $settle ij_f ij $settle isink_f isink $settle itail_f itail $settle \
+            vref_f v(VREF) $settle vbl_f v(VBL) $settle vbn_f v(VBN) $settle \
+            track_supply ibias $settle track_iref ires $settle \
+            hold_supply ibias $hold hold_iref ires $hold pd_supply ibias $pd pd_iref ires $pd] {
+        lassign $window from to
+        lappend lines [format "meas tran %s avg %s from=%.1fn to=%.1fn" $name $vector $from $to]
+    }
+    lappend lines [format "meas tran ibl8_f avg ibl from=%.1fn to=%.1fn" \
+        [expr {$fall + $long - 0.8 * $track}] [expr {$fall + $long}]]
+    # Steps: the largest deviation from half the track time after each step on
+    lappend lines "let dev16 = abs(ibl - ibl_f) / $full * 100" "let dev8 = abs(ibl - ibl8_f) / $full * 100" \
+        [format "meas tran step_rise max dev16 from=%.1fn to=%.1fn" [expr {$rise + $half}] [expr {$rise + $track}]] \
+        [format "meas tran step_fall max dev8 from=%.1fn to=%.1fn" [expr {$fall + $half}] [expr {$fall + $track}]]
+    # Wake: the last time each error stands above its band after t0
+    set end [expr {$t0 + $track}]
+    set read_end [expr {$t0 + $track + [dict get $s read]}]
+    foreach {name expression band to} [list \
+            bitline "abs(ibl / ibl_f - 1) * 100" 0.1 $end \
+            sink    "abs(ij / ij_f - 1) * 100" 0.5 $end \
+            follower "abs(isink / isink_f - 1) * 100" 0.5 $end \
+            tail    "abs(itail / itail_f - 1) * 100" 0.5 $end \
+            vref    "abs(v(VREF) - vref_f) * 1000" 0.3 $read_end] {
+        lappend lines "let err_$name = $expression" "let late_$name = time * (err_$name gt $band)" \
+            [format "meas tran last_%s max late_%s from=%.1fn to=%.1fn" $name $name $t0 $to] \
+            [format "let wake_%s_ns = max((last_%s - %.1fe-9) * 1e9, 0)" $name $name $t0]
+    }
+    lappend lines "let wake_bias_ns = max(vecmax(wake_sink_ns), vecmax(wake_follower_ns))" \
+        "let wake_bias_ns = max(wake_bias_ns, wake_tail_ns)" \
+        "let wake_ns = max(wake_bitline_ns, wake_bias_ns)" "let wake_ns = max(wake_ns, wake_vref_ns)"
+    foreach {figure expression} [list \
+            full_scale_pct   "abs(ibl_f / $codes - $iref) / $iref * 100" \
+            step_rise_pct    step_rise \
+            step_fall_pct    step_fall \
+            vbn_step_pct     "max(step_rise, step_fall)" \
+            wake_ns          wake_ns \
+            wake_bitline_ns  wake_bitline_ns \
+            wake_bias_ns     wake_bias_ns \
+            wake_sink_ns     wake_sink_ns \
+            wake_follower_ns wake_follower_ns \
+            wake_tail_ns     wake_tail_ns \
+            wake_vref_ns     wake_vref_ns \
+            track_ua         "(track_supply + track_iref) * 1e6" \
+            hold_ua          "(hold_supply + hold_iref) * 1e6" \
+            pd_na            "(pd_supply + pd_iref) * 1e9" \
+            vref_v           vref_f \
+            vbl_v            vbl_f \
+            vbn_v            vbn_f] {
+        lappend lines "let $figure = $expression" "echo \"$figure = \$&$figure\""
+    }
+    return $lines
+}
+
+proc cim_bias::bench {sizes design} {
+    set schedule [schedule $design]
+    set instances [bench_instances $design $schedule]
+    set end [dict get $schedule end]
+    set measures [concat [list ".param vdd=[dict get $design vdd]" \
+        ".option method=gear reltol=1e-4 klu" \
+        ".control" [format "tran 0.1n %.1fn 0 2n" $end]] [measures $design $schedule] [list ".endc"]]
+    set models ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ"
+    return [dict create instances $instances code [list [list models $models] [list measures [join $measures \n]]] \
+        schedule $schedule]
+}
+
+# ---------------------------------------------------------------- full-scale bench
+# The same parts with SAMPLE high and all sixteen inputs on from the start:
+# I_BL(16)/16 against IREF after the driver has settled. Short, so that the
+# forty mismatch samples stay cheap.
+proc cim_bias::full_scale_bench {sizes design} {
+    set schedule [schedule $design]
+    set end 3000.0
+    dict set schedule pd_from 1e9
+    set instances {}
+    foreach instance [bench_instances $design $schedule] {
+        set name [dict get $instance name]
+        switch -- $name {
+            vpd     { dict set instance props value 0 }
+            vsample { dict set instance props value "{vdd}" }
+            venb    { dict set instance props value 0 }
+            vinlow - vinhigh { dict set instance props value [pwl {0 0 100 vdd}] }
+            iref    { dict set instance props value [dict get $design lsb] }
+        }
+        lappend instances $instance
+    }
+    set codes [dict get $design codes]
+    set iref [dict get $design lsb]
+    set measures [list ".param vdd=[dict get $design vdd]" ".option method=gear reltol=1e-4 klu" \
+        ".control" [format "tran 0.1n %.1fn 0 5n" $end] \
+        [format "meas tran ibl_f avg i(vvssc) from=%.1fn to=%.1fn" [expr {$end - 300}] $end] \
+        "let full_scale_pct = abs(ibl_f / $codes - $iref) / $iref * 100" \
+        "echo \"full_scale_pct = \$&full_scale_pct\"" ".endc"]
+    set models ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ"
+    return [dict create instances $instances code [list [list models $models] [list measures [join $measures \n]]]]
+}
+
+# ---------------------------------------------------------------- bench deck
+# The bench as one deck for the tool's own runs: the instances as SPICE
+# lines, the cell's subcircuit written here (with stand-ins for devices, for
+# the bench-side copies of the tests), the stack's schematic netlist and the
+# measures. Replace and include are optional.
+proc cim_bias::instance_line {instance} {
+    set name [dict get $instance name]
+    set pins [dict get $instance pins]
+    set props [dict get $instance props]
+    switch -- [dict get $instance symbol] {
+        devices/vsource.sym - devices/isource.sym - devices/capa.sym {
+            return "$name [dict get $pins p] [dict get $pins m] [dict get $props value]"
+        }
+        devices/vcvs.sym {
+            return "$name [dict get $pins p] [dict get $pins m] [dict get $pins cp] [dict get $pins cm] [dict get $props value]"
+        }
+        cim_bias.sym {
+            variable ports
+            return "$name [join [lmap port $ports {dict get $pins [lindex $port 0]}]] cim_bias"
+        }
+        cim_bitcell_stack.sym {
+            set order {BL VSSC VBN WBL WBLB VDD VSS}
+            for {set k 0} {$k < 16} {incr k} { lappend order WL$k }
+            for {set k 0} {$k < 16} {incr k} { lappend order IN$k }
+            return "$name [join [lmap port $order {dict get $pins $port}]] cim_bitcell_stack"
+        }
+        default {
+            return "X$name [dict get $pins D] [dict get $pins G] [dict get $pins S] [dict get $pins B] \
+                [dict get $props model] w=[dict get $props w] l=[dict get $props l] ng=1 m=[dict get $props m]"
+        }
+    }
+}
+
+proc cim_bias::bench_deck {sizes design condition stack {replace {}} {extra {}}} {
+    lassign $condition corner temp vdd
+    set bench [bench $sizes $design]
+    set lines [list "cim_bias bench, [si_pair::label $condition]" ".lib cornerMOSlv.lib mos_$corner" \
+        ".lib cornerCAP.lib [si_pair::cap_corner $corner]" ".lib cornerRES.lib res_typ" ".temp $temp"]
+    foreach instance [dict get $bench instances] {
+        lappend lines [instance_line $instance]
+    }
+    lappend lines [subckt cim_bias $sizes $replace] ".include $stack"
+    foreach block [dict get $bench code] {
+        if {[lindex $block 0] eq "measures"} {
+            set text [string map [list ".param vdd=[dict get $design vdd]" ".param vdd=$vdd"] [lindex $block 1]]
+            lappend lines [string map [list ".endc" "[join $extra \n]\n.endc"] $text]
+        }
+    }
+    lappend lines ".end"
+    return [join $lines \n]
+}

@@ -1,0 +1,153 @@
+# ==========================================================================
+# cim_bias_diode.test  the bias bench with a plain diode on VBN, and the
+# predictions of the size step against the bench
+# ==========================================================================
+package require tcltest 2.5
+
+namespace eval ::cim_bias::diode {
+    namespace import ::tcltest::*
+
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    lappend ::auto_path [file join $root lib]
+    package require trumirror::design
+    package require trumirror::cells
+    package require trumirror::cim_bias
+
+    set ::ngspice::runs [file join $root build runs tests cim_bias_diode]
+
+    variable design   [design::read [file join $root designs cim_column.tcl]]
+    variable sizes    [dict get [cells::read_sizes [file join $root build sizes cim_column.tcl]] cim_bias]
+    variable stack    [file join $root build netlists cim_bitcell_stack.spice]
+    variable schedule [cim_bias::schedule $design]
+    variable t0       [dict get $schedule t0]
+    variable rise     [dict get $schedule rise]
+    variable typical  [list tt 27 [dict get $design vdd]]
+}
+
+# ---------------------------------------------------------------- helpers
+
+# The unit source of the sizes as SPICE text
+proc ::cim_bias::diode::unit {} {
+    variable sizes
+    return [cim_bias::size_text [dict get $sizes unit]]
+}
+
+# The plain diode of design review R10: IREF into a unit source whose gate
+# and drain are VBN. The driver's loop, sections, keeper, their sinks and
+# the capacitors are left out; VBN's clamp, the copy and the bias lines stay.
+proc ::cim_bias::diode::plain {} {
+    set unit [unit]
+    return [dict create MC [list {VMCS X VBN 0}] MXP {} MF {} MK {} MSK {} MKS {} CX {} CH {} MHS {} \
+        MR1 [list "XMR1 VBN VBN R1 VSS sg13_lv_nmos $unit"]]
+}
+
+# Figures printed as 'NAME = VALUE' by a deck run through ngspice
+proc ::cim_bias::diode::run {name text} {
+    ngspice::run cim_bias_diode-$name $text
+    set channel [open [file join $::ngspice::runs cim_bias_diode-$name run.log]]
+    set log [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)\s*$} $line -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    return $figures
+}
+
+# The bench deck with SAMPLE and every input held high from t0 on, so that
+# the wake runs until the step to code 16 would have come
+proc ::cim_bias::diode::long_wake {text} {
+    variable t0
+    set lines {}
+    foreach line [split $text \n] {
+        switch -glob -- $line {
+            "vsample *" { set line "vsample SAMPLE 0 pwl(0 0 [format %.1fn $t0] 0 [format %.1fn [expr {$t0 + 1}]] {vdd})" }
+            "vinlow *"  { set line "vinlow INL 0 {vdd}" }
+            "vinhigh *" { set line "vinhigh INH 0 {vdd}" }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc ::cim_bias::diode::wake_lines {} {
+    variable t0
+    variable rise
+    set end [expr {$rise + 1200}]
+    return [list \
+        "let err_wake = abs(ibl / ibl_f - 1) * 100" \
+        [format "meas tran wake_10pct when err_wake=10 fall=last from=%.1fn to=%.1fn" $t0 $end] \
+        [format "meas tran wake_1pct when err_wake=1 fall=last from=%.1fn to=%.1fn" $t0 $end] \
+        [format "let wake_1pct_ns = (wake_1pct - %.1fe-9) * 1e9" $t0] \
+        "let tail_ns = (wake_1pct - wake_10pct) / ln(10) * 1e9" \
+        {echo "wake_1pct_ns = $&wake_1pct_ns"} {echo "tail_ns = $&tail_ns"} {echo "@fig finished 1"}]
+}
+
+# ---------------------------------------------------------------- the plain diode
+
+namespace eval ::cim_bias::diode {
+    variable bench [run plain [cim_bias::bench_deck $sizes $design $typical $stack [plain] {{echo "@fig finished 1"}}]]
+    variable wake  [run plain_wake [long_wake [cim_bias::bench_deck $sizes $design $typical $stack [plain] [wake_lines]]]]
+
+    test cim_bias_diode-1.1 {with a plain diode on VBN, 16 inputs rising kick I_BL by more than 10% after half the track} -body {
+        expr {[dict get $bench step_rise_pct] > 10}
+    } -result 1
+
+    test cim_bias_diode-1.2 {with a plain diode on VBN, I_BL is not in its band at the end of the first track} -body {
+        expr {[dict get $bench wake_bitline_ns] >= [dict get $schedule track]}
+    } -result 1
+
+    test cim_bias_diode-1.3 {with a plain diode on VBN, the wake to within 1% takes longer than 1 us} -body {
+        expr {[dict get $wake wake_1pct_ns] > 1000}
+    } -result 1
+}
+
+# ---------------------------------------------------------------- predictions
+
+namespace eval ::cim_bias::diode {
+    variable product [run product [cim_bias::bench_deck $sizes $design $typical $stack {} {{echo "@fig finished 1"}}]]
+    variable study   [cim_bias::size [dict merge $design {corners tt temps 27}] \
+        [dict create w [dict get $sizes unit w] l [dict get $sizes unit l] segments 2]]
+    variable predicted [lindex [dict get $study predictions] 0]
+
+    proc ratio {measured predicted} {
+        return [expr {double($measured) / $predicted}]
+    }
+
+    test cim_bias_diode-2.1 {the replica's VBN at tt, 27 C agrees with the bench's VBN within 2%} -body {
+        set r [ratio [dict get $product vbn_v] [dict get $predicted vbn]]
+        expr {$r > 0.98 && $r < 1.02}
+    } -result 1
+
+    test cim_bias_diode-2.2 {the predicted Vds1 agrees with VDD less the bench's VREF within 25%} -body {
+        set r [ratio [expr {[dict get $design vdd] - [dict get $product vref_v]}] [dict get $predicted vds1]]
+        expr {$r > 0.75 && $r < 1.25}
+    } -result 1
+
+    test cim_bias_diode-2.3 {the predicted VBL agrees with the bench's VBL within 5%} -body {
+        set r [ratio [dict get $product vbl_v] [dict get $predicted vbl]]
+        expr {$r > 0.95 && $r < 1.05}
+    } -result 1
+
+    test cim_bias_diode-2.4 {the predicted supply currents agree with the bench's within a factor of 2, both phases} -body {
+        set currents [dict get $study currents]
+        set iref [dict get $currents iref]
+        set hold [ratio [expr {[dict get $product hold_ua] * 1e-6}] [expr {[dict get $currents hold] + $iref}]]
+        set track [ratio [expr {[dict get $product track_ua] * 1e-6}] [expr {[dict get $currents track] + $iref}]]
+        list [expr {$hold > 0.5 && $hold < 2}] [expr {$track > 0.5 && $track < 2}]
+    } -result {1 1}
+
+    # Near the end of the wake the plain diode settles as one pole, the line
+    # over the replica's gm; the run's 10% to 1% time over ln(10) measures it.
+    test cim_bias_diode-2.5 {the plain diode's settling time constant agrees with C_line / gm within a factor of 2} -body {
+        set r [ratio [expr {[dict get $wake tail_ns] * 1e-9}] [dict get $predicted diode_tau]]
+        expr {$r > 0.5 && $r < 2}
+    } -result 1
+}
+
+namespace eval ::cim_bias::diode {
+    cleanupTests
+}
