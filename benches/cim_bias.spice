@@ -3,7 +3,7 @@
 vvdd VDD 0 {vdd}
 vvddb VDDB 0 {vdd}
 vvssc VSSC 0 0
-vwl WL 0 pwl(0 0 10.0n 0 11.0n {vdd} 60.0n {vdd} 61.0n 0)
+vwl WL 0 pwl(0 0 10n 0 15n {vdd} 60n {vdd} 65n 0)
 vwbl WBL 0 {vdd}
 vwblb WBLB 0 0
 vpd PD 0 pwl(0 0 2000.0n 0 2001.0n {vdd} 7000.0n {vdd} 7001.0n 0)
@@ -41,7 +41,7 @@ xstack BL VSSC VBN WBL WBLB VDD 0 WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL W
 
 
 .param vdd=1.2
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu rshunt=1e12
 .control
 tran 0.1n 11600.0n 0 2n
 let ibl = i(vvssc)
@@ -126,6 +126,8 @@ let vbl_v = vbl_f
 echo "vbl_v = $&vbl_v"
 let vbn_v = vbn_f
 echo "vbn_v = $&vbn_v"
+let iref_pin_v = iref_pin
+echo "iref_pin_v = $&iref_pin_v"
 .endc
 
 **** end user architecture code

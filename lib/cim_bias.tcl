@@ -546,11 +546,13 @@ proc cim_bias::bench_instances {design schedule} {
         $released 0 $rise {vdd}]]
     set high [pwl [list 0 0 500 {vdd} [expr {500 + $long + $in_hold}] 0 [expr {$t0 - 500}] {vdd} \
         $released 0 $rise {vdd} $fall 0]]
+    # The write takes 5 ns edges: sixteen latches flipping within 1 ns
+    # stopped some mismatch samples for a time step too small.
     set sources [list \
         vvdd     VDD    0 "{vdd}" \
         vvddb    VDDB   0 "{vdd}" \
         vvssc    VSSC   0 0 \
-        vwl      WL     0 [pwl {0 0 10 {vdd} 60 0}] \
+        vwl      WL     0 "pwl(0 0 10n 0 15n {vdd} 60n {vdd} 65n 0)" \
         vwbl     WBL    0 "{vdd}" \
         vwblb    WBLB   0 0 \
         vpd      PD     0 [pwl [list 0 0 [dict get $s pd_from] {vdd} $t0 0]] \
@@ -572,9 +574,9 @@ proc cim_bias::bench_instances {design schedule} {
     lappend instances [dict create name ebl symbol devices/vcvs.sym props {value 1} \
         pins [list p BL m 0 cp VBL cm 0]]
     # The IREF pin carries the capacitance of its route to the chip's bias generator.
-    lappend instances [dict create name ciref symbol devices/capa.sym props {value 50f m 1} pins {p IREF m 0}]
-    lappend instances [dict create name iref symbol devices/isource.sym \
-        props [list value [pwl [list 0 $iref [dict get $s pd_from] 0 $t0 $iref]]] pins [list p 0 m IREFS]]
+    lappend instances [dict create name ciref symbol devices/capa.sym props {value 50f m 1} pins {p IREF m 0}] \
+        [dict create name iref symbol devices/isource.sym \
+            props [list value [pwl [list 0 $iref [dict get $s pd_from] 0 $t0 $iref]]] pins [list p 0 m IREFS]]
     # The pair's bias devices, two cells' worth
     foreach {name type w l m drain gate source} [list \
             xj    nmos 1 4 32 JM   NB  0 \
@@ -671,7 +673,8 @@ proc cim_bias::measures {design schedule} {
             pd_na            "(pd_supply + pd_iref) * 1e9" \
             vref_v           vref_f \
             vbl_v            vbl_f \
-            vbn_v            vbn_f] {
+            vbn_v            vbn_f \
+            iref_pin_v       iref_pin] {
         lappend lines "let $figure = $expression" "echo \"$figure = \$&$figure\""
     }
     return $lines
@@ -682,7 +685,7 @@ proc cim_bias::bench {sizes design} {
     set instances [bench_instances $design $schedule]
     set end [dict get $schedule end]
     set measures [concat [list ".param vdd=[dict get $design vdd]" \
-        ".option method=gear reltol=1e-4 klu" \
+        ".option method=gear reltol=1e-4 klu rshunt=1e12" \
         ".control" [format "tran 0.1n %.1fn 0 2n" $end]] [measures $design $schedule] [list ".endc"]]
     set models ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ"
     return [dict create instances $instances code [list [list models $models] [list measures [join $measures \n]]] \
@@ -711,7 +714,8 @@ proc cim_bias::full_scale_bench {sizes design} {
     }
     set codes [dict get $design codes]
     set iref [dict get $design lsb]
-    set measures [list ".param vdd=[dict get $design vdd]" ".option method=gear reltol=1e-4 klu" \
+    # The default solver, as KLU failed to step some mismatch samples over the write.
+    set measures [list ".param vdd=[dict get $design vdd]" ".option method=gear reltol=1e-4 rshunt=1e12" \
         ".control" [format "tran 0.1n %.1fn 0 5n" $end] \
         [format "meas tran ibl_f avg i(vvssc) from=%.1fn to=%.1fn" [expr {$end - 300}] $end] \
         "let full_scale_pct = abs(ibl_f / $codes - $iref) / $iref * 100" \
@@ -732,6 +736,9 @@ proc cim_bias::instance_line {instance} {
     switch -- [dict get $instance symbol] {
         devices/vsource.sym - devices/isource.sym - devices/capa.sym {
             return "$name [dict get $pins p] [dict get $pins m] [dict get $props value]"
+        }
+        devices/bsource.sym {
+            return "$name [dict get $pins p] [dict get $pins m] [dict get $props VAR] = [dict get $props FUNC]"
         }
         devices/vcvs.sym {
             return "$name [dict get $pins p] [dict get $pins m] [dict get $pins cp] [dict get $pins cm] [dict get $props value]"

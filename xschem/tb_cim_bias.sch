@@ -14,7 +14,7 @@ C {lab_pin.sym} 280 30 0 0 {name=l4 lab=0}
 C {devices/vsource.sym} 560 0 0 0 {name=vvssc value=0}
 C {lab_pin.sym} 560 -30 0 0 {name=l5 lab=VSSC}
 C {lab_pin.sym} 560 30 0 0 {name=l6 lab=0}
-C {devices/vsource.sym} 840 0 0 0 {name=vwl value="pwl(0 0 10.0n 0 11.0n \{vdd\} 60.0n \{vdd\} 61.0n 0)"}
+C {devices/vsource.sym} 840 0 0 0 {name=vwl value="pwl(0 0 10n 0 15n \{vdd\} 60n \{vdd\} 65n 0)"}
 C {lab_pin.sym} 840 -30 0 0 {name=l7 lab=WL}
 C {lab_pin.sym} 840 30 0 0 {name=l8 lab=0}
 C {devices/vsource.sym} 0 200 0 0 {name=vwbl value=\{vdd\}}
@@ -159,7 +159,7 @@ C {lab_pin.sym} -100 1740 0 0 {name=l122 lab=INH}
 C {devices/code_shown.sym} 1320 0 0 0 {name=models only_toplevel=true value=".lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ"}
 C {devices/code_shown.sym} 1920 0 0 0 {name=measures only_toplevel=true value=".param vdd=1.2
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu rshunt=1e12
 .control
 tran 0.1n 11600.0n 0 2n
 let ibl = i(vvssc)
@@ -244,4 +244,6 @@ let vbl_v = vbl_f
 echo \\"vbl_v = $&vbl_v\\"
 let vbn_v = vbn_f
 echo \\"vbn_v = $&vbn_v\\"
+let iref_pin_v = iref_pin
+echo \\"iref_pin_v = $&iref_pin_v\\"
 .endc"}
