@@ -57,6 +57,7 @@ meas tran itail_f avg itail from=9260.0n to=9500.0n
 meas tran vref_f avg v(VREF) from=9260.0n to=9500.0n
 meas tran vbl_f avg v(VBL) from=9260.0n to=9500.0n
 meas tran vbn_f avg v(VBN) from=9260.0n to=9500.0n
+meas tran iref_pin avg v(IREF) from=9260.0n to=9500.0n
 meas tran track_supply avg ibias from=9260.0n to=9500.0n
 meas tran track_iref avg ires from=9260.0n to=9500.0n
 meas tran hold_supply avg ibias from=9600.0n to=9950.0n

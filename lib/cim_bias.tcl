@@ -628,7 +628,7 @@ proc cim_bias::measures {design schedule} {
         "let ibias = -i(vvddb)" "let ires = i(virefm)"]
     foreach {name vector window} [list \
             ibl_f ibl $settle ij_f ij $settle isink_f isink $settle itail_f itail $settle \
-            vref_f v(VREF) $settle vbl_f v(VBL) $settle vbn_f v(VBN) $settle \
+            vref_f v(VREF) $settle vbl_f v(VBL) $settle vbn_f v(VBN) $settle iref_pin v(IREF) $settle \
             track_supply ibias $settle track_iref ires $settle \
             hold_supply ibias $hold hold_iref ires $hold pd_supply ibias $pd pd_iref ires $pd] {
         lassign $window from to
