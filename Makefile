@@ -7,7 +7,8 @@ CONFIG   ?= signoff/cim_column.toml
 CELLS    := cim_bitcell
 STACKS   := cim_bitcell_stack
 PAIRS    := si_pair
-SCHEMATICS := si_cell si_pair
+BIAS     := cim_bias
+SCHEMATICS := si_cell si_pair cim_bias
 SIZES    := build/sizes/cim_column.tcl
 KLAYOUT  ?= klayout
 XSCHEM   ?= xschem
@@ -26,7 +27,8 @@ all: sizes netlists layout benches
 # ---------------------------------------------------------------- sizing
 sizes: $(SIZES)
 
-$(SIZES): $(DESIGN) trumirrorsizer lib/design.tcl lib/ngspice.tcl lib/oppoint.tcl lib/equations.tcl lib/sizing.tcl lib/si_pair.tcl
+$(SIZES): $(DESIGN) trumirrorsizer lib/design.tcl lib/ngspice.tcl lib/oppoint.tcl lib/equations.tcl lib/sizing.tcl lib/si_pair.tcl \
+          lib/cim_bias.tcl
 	$(TCLSH) trumirrorsizer size $(DESIGN)
 
 # ---------------------------------------------------------------- schematics
@@ -36,18 +38,19 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice) $(STACKS:%=build/netlists/%.spice)
 netlists: $(NETLISTS)
 
 # One run writes every netlist, so they are one grouped target.
-$(NETLISTS) &: $(SIZES) lib/cells.tcl lib/xschem.tcl lib/si_pair.tcl
+$(NETLISTS) &: $(SIZES) lib/cells.tcl lib/xschem.tcl lib/si_pair.tcl lib/cim_bias.tcl
 	$(TCLSH) trumirrorsizer schematics
 
-BENCHES := benches/cim_bitcell.spice benches/si_pair.spice
+BENCHES := benches/cim_bitcell.spice benches/si_pair.spice benches/cim_bias.spice benches/cim_bias_fs.spice
 
 benches: $(BENCHES)
 
-$(BENCHES) &: $(SIZES) $(DESIGN) lib/cells.tcl lib/xschem.tcl lib/si_pair.tcl netlists
+$(BENCHES) &: $(SIZES) $(DESIGN) lib/cells.tcl lib/xschem.tcl lib/si_pair.tcl lib/cim_bias.tcl netlists
 	$(TCLSH) trumirrorsizer benches $(DESIGN)
 
 # ---------------------------------------------------------------- layout
-layout: $(CELLS:%=build/gds/%.gds) $(STACKS:%=build/gds/%.gds) $(PAIRS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) $(STACKS:%=build/gds/%.gds) $(PAIRS:%=build/gds/%.gds) \
+        $(BIAS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/common.py $(SIZES)
 	@mkdir -p build/gds
@@ -61,6 +64,11 @@ build/gds/cim_bitcell_stack.gds: layout/cim_bitcell_stack.py layout/common.py bu
 build/gds/si_pair.gds: layout/si_pair.py layout/common.py $(SIZES) build/netlists/si_pair.spice
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/si_pair.py -rd sizes=$(SIZES) -rd netlist=build/netlists/si_pair.spice -rd output=$@
+
+# So is the bias cell.
+build/gds/cim_bias.gds: layout/cim_bias.py layout/common.py $(SIZES) build/netlists/cim_bias.spice
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/cim_bias.py -rd sizes=$(SIZES) -rd netlist=build/netlists/cim_bias.spice -rd output=$@
 
 # ---------------------------------------------------------------- kit LVS
 LVS_KIT    := scripts/lvs_kit.sh
@@ -76,9 +84,10 @@ export LVS_DECK   ?= $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 .PHONY: lvs-kit test-lvs-kit
 
 lvs-kit: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlists/%.spice) \
-         $(PAIRS:%=build/gds/%.gds) $(PAIRS:%=build/netlists/%.spice)
+         $(PAIRS:%=build/gds/%.gds) $(PAIRS:%=build/netlists/%.spice) \
+         $(BIAS:%=build/gds/%.gds) $(BIAS:%=build/netlists/%.spice)
 	@status=0; \
-	for cell in $(CELLS) $(PAIRS); do \
+	for cell in $(CELLS) $(PAIRS) $(BIAS); do \
 	    $(LVS_KIT) build/gds/$$cell.gds build/netlists/$$cell.spice $(LVS_RUNS)/$$cell || status=1; \
 	done; \
 	exit $$status

@@ -3,7 +3,7 @@
 vvdd VDD 0 {vdd}
 vvddb VDDB 0 {vdd}
 vvssc VSSC 0 0
-vwl WL 0 pwl(0 0 10n 0 15n {vdd} 60n {vdd} 65n 0)
+vwl WL 0 pwl(0 0 10n 0 30n {vdd} 60n {vdd} 80n 0)
 vwbl WBL 0 {vdd}
 vwblb WBLB 0 0
 vpd PD 0 pwl(0 0 2000.0n 0 2001.0n {vdd} 7000.0n {vdd} 7001.0n 0)
@@ -199,7 +199,7 @@ XMC net47 net38 net27 VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 XMRP net27 PD VBL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMR1 net27 VBN net28 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMR2 net28 VBN VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XCX net47 VSS cap_cmim w=8.11e-06 l=8.11e-06 m=1
+XCX net47 VSS cap_cmim w=7.24e-06 l=7.24e-06 m=1
 XCH net48 VSS cap_cmim w=2.576e-05 l=2.576e-05 m=1
 XMHS net48 net9 net47 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMDS net7 net34 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1

@@ -546,13 +546,13 @@ proc cim_bias::bench_instances {design schedule} {
         $released 0 $rise {vdd}]]
     set high [pwl [list 0 0 500 {vdd} [expr {500 + $long + $in_hold}] 0 [expr {$t0 - 500}] {vdd} \
         $released 0 $rise {vdd} $fall 0]]
-    # The write takes 5 ns edges: sixteen latches flipping within 1 ns
-    # stopped some mismatch samples for a time step too small.
+    # The write takes 20 ns edges: sixteen latches flipping within 1 ns or
+    # 5 ns stopped some mismatch samples for a time step too small.
     set sources [list \
         vvdd     VDD    0 "{vdd}" \
         vvddb    VDDB   0 "{vdd}" \
         vvssc    VSSC   0 0 \
-        vwl      WL     0 "pwl(0 0 10n 0 15n {vdd} 60n {vdd} 65n 0)" \
+        vwl      WL     0 "pwl(0 0 10n 0 30n {vdd} 60n {vdd} 80n 0)" \
         vwbl     WBL    0 "{vdd}" \
         vwblb    WBLB   0 0 \
         vpd      PD     0 [pwl [list 0 0 [dict get $s pd_from] {vdd} $t0 0]] \
@@ -693,9 +693,11 @@ proc cim_bias::bench {sizes design} {
 }
 
 # ---------------------------------------------------------------- full-scale bench
-# The same parts with SAMPLE high and all sixteen inputs on from the start:
-# I_BL(16)/16 against IREF after the driver has settled. Short, so that the
-# forty mismatch samples stay cheap.
+# The same parts with SAMPLE high and all sixteen inputs on: I_BL(16)/16
+# against IREF after the driver has settled. Short, so that the forty
+# mismatch samples stay cheap. The weights are written in power-down, as the
+# write with the driver running stopped some extracted runs for a time step
+# too small at the IREF pin.
 proc cim_bias::full_scale_bench {sizes design} {
     set schedule [schedule $design]
     set end 3000.0
@@ -704,11 +706,11 @@ proc cim_bias::full_scale_bench {sizes design} {
     foreach instance [bench_instances $design $schedule] {
         set name [dict get $instance name]
         switch -- $name {
-            vpd     { dict set instance props value 0 }
+            vpd     { dict set instance props value [pwl {0 vdd 200 0}] }
             vsample { dict set instance props value "{vdd}" }
             venb    { dict set instance props value 0 }
             vinlow - vinhigh { dict set instance props value [pwl {0 0 100 vdd}] }
-            iref    { dict set instance props value [dict get $design lsb] }
+            iref    { dict set instance props value [pwl [list 0 0 200 [dict get $design lsb]]] }
         }
         lappend instances $instance
     }

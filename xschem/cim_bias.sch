@@ -66,7 +66,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -2000 -280 0 0 {name=MC w=1u l=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} -2160 -120 0 0 {name=MRP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2000 -80 0 0 {name=MR1 w=0.75u l=8u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2000 80 0 0 {name=MR2 w=0.75u l=8u ng=1 m=1 model=sg13_lv_nmos}
-C {sg13g2_pr/cap_cmim.sym} -1840 -280 0 0 {name=CX model=cap_cmim w=8.11e-06 l=8.11e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1840 -280 0 0 {name=CX model=cap_cmim w=7.24e-06 l=7.24e-06 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -1700 -280 0 0 {name=CH model=cap_cmim w=2.576e-05 l=2.576e-05 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1700 -600 0 0 {name=MHS w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1480 -600 0 0 {name=MDS w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos}

@@ -14,7 +14,7 @@ C {lab_pin.sym} 280 30 0 0 {name=l4 lab=0}
 C {devices/vsource.sym} 560 0 0 0 {name=vvssc value=0}
 C {lab_pin.sym} 560 -30 0 0 {name=l5 lab=VSSC}
 C {lab_pin.sym} 560 30 0 0 {name=l6 lab=0}
-C {devices/vsource.sym} 840 0 0 0 {name=vwl value="pwl(0 0 10n 0 15n \{vdd\} 60n \{vdd\} 65n 0)"}
+C {devices/vsource.sym} 840 0 0 0 {name=vwl value="pwl(0 0 10n 0 30n \{vdd\} 60n \{vdd\} 80n 0)"}
 C {lab_pin.sym} 840 -30 0 0 {name=l7 lab=WL}
 C {lab_pin.sym} 840 30 0 0 {name=l8 lab=0}
 C {devices/vsource.sym} 0 200 0 0 {name=vwbl value=\{vdd\}}

@@ -14,7 +14,7 @@ C {lab_pin.sym} 280 30 0 0 {name=l4 lab=0}
 C {devices/vsource.sym} 560 0 0 0 {name=vvssc value=0}
 C {lab_pin.sym} 560 -30 0 0 {name=l5 lab=VSSC}
 C {lab_pin.sym} 560 30 0 0 {name=l6 lab=0}
-C {devices/vsource.sym} 840 0 0 0 {name=vwl value="pwl(0 0 10n 0 15n \{vdd\} 60n \{vdd\} 65n 0)"}
+C {devices/vsource.sym} 840 0 0 0 {name=vwl value="pwl(0 0 10n 0 30n \{vdd\} 60n \{vdd\} 80n 0)"}
 C {lab_pin.sym} 840 -30 0 0 {name=l7 lab=WL}
 C {lab_pin.sym} 840 30 0 0 {name=l8 lab=0}
 C {devices/vsource.sym} 0 200 0 0 {name=vwbl value=\{vdd\}}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 0 230 0 0 {name=l10 lab=0}
 C {devices/vsource.sym} 280 200 0 0 {name=vwblb value=0}
 C {lab_pin.sym} 280 170 0 0 {name=l11 lab=WBLB}
 C {lab_pin.sym} 280 230 0 0 {name=l12 lab=0}
-C {devices/vsource.sym} 560 200 0 0 {name=vpd value=0}
+C {devices/vsource.sym} 560 200 0 0 {name=vpd value="pwl(0 \{vdd\} 200.0n \{vdd\} 201.0n 0)"}
 C {lab_pin.sym} 560 170 0 0 {name=l13 lab=PD}
 C {lab_pin.sym} 560 230 0 0 {name=l14 lab=0}
 C {devices/vsource.sym} 840 200 0 0 {name=vsample value=\{vdd\}}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 240 820 0 0 {name=l38 lab=0}
 C {devices/capa.sym} 560 800 0 0 {name=ciref value=50f m=1}
 C {lab_pin.sym} 560 770 0 0 {name=l39 lab=IREF}
 C {lab_pin.sym} 560 830 0 0 {name=l40 lab=0}
-C {devices/isource.sym} 840 800 0 0 {name=iref value=1e-6}
+C {devices/isource.sym} 840 800 0 0 {name=iref value="pwl(0 0 200.0n 0 201.0n 1e-6)"}
 C {lab_pin.sym} 840 770 0 0 {name=l41 lab=0}
 C {lab_pin.sym} 840 830 0 0 {name=l42 lab=IREFS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=xj w=1u l=4u ng=1 m=32 model=sg13_lv_nmos}

@@ -11,7 +11,8 @@ The first product is the block cim_column: 16 one-bit cells that each sink 1 uA 
 | cim_bitcell | sized, schematic, layout, bench | docs/cim_bitcell.md |
 | cim_bitcell_stack | 16 cim_bitcell stacked, a check of the tiling | docs/cim_bitcell.md |
 | si_pair | sized, schematic (two si_cell), layout with its guard rings, bench and rows on the extracted pair | docs/si_pair.md |
-| cim_bias, cim_readout, cim_column | not built yet | |
+| cim_bias | sized, schematic, layout, bench and rows on the extracted cell with the extracted stack | docs/cim_bias.md |
+| cim_readout, cim_column | not built yet | |
 
 ## 2. Set-up
 
@@ -29,6 +30,10 @@ The tests run the tool's own test suite and the kit's LVS deck on each cell with
 
     signoff sim signoff/cim_column.toml pair --at temp=-40,27,125
 
+The bias cell's bench runs on the extracted cell and the extracted stack of 16 bitcells with
+
+    signoff sim signoff/cim_column.toml bias --at temp=-40,27,125
+
 `make check-guard-ring` checks the rings around the pair's memory group in build/gds/si_pair.gds.
 
 ## 3. Flow
@@ -37,11 +42,11 @@ Each step below is a Makefile target that reads only what the step before wrote.
 
 | Step | Command | Writes |
 |---|---|---|
-| sizes | trumirrorsizer size designs/cim_column.tcl | build/sizes/cim_column.tcl and the reports of the bitcell and the pair |
+| sizes | trumirrorsizer size designs/cim_column.tcl | build/sizes/cim_column.tcl and the reports of the bitcell, the pair and the bias cell |
 | netlists | trumirrorsizer schematics | xschem/CELL.sch and .sym, build/netlists/CELL.spice |
 | benches | trumirrorsizer benches designs/cim_column.tcl | xschem/tb_CELL.sch, benches/CELL.spice |
 | svg | scripts/svg.tcl, through xschem in batch mode | build/svg/CELL.svg of every schematic |
-| layout | klayout -zz -r layout/CELL.py | build/gds/CELL.gds of the bitcell, the stack and the pair |
+| layout | klayout -zz -r layout/CELL.py | build/gds/CELL.gds of the bitcell, the stack, the pair and the bias cell |
 | lvs-kit | the kit's run_lvs.py on each cell | build/lvs-kit/CELL/ |
 | signoff | signoff run signoff/cim_column.toml | build/signoff/ |
 
