@@ -148,6 +148,44 @@ namespace eval ::cim_bias::diode {
     } -result 1
 }
 
+# ---------------------------------------------------------------- loop
+
+# The full-scale bench with 20 nA stepped into the loop node X at 2 us: the
+# loop settles VBN to the replica's new current as one pole, C_X over the
+# replica's gm, as long as the sections are fast beside it.
+proc ::cim_bias::diode::loop_deck {} {
+    variable sizes
+    variable design
+    set bench [cim_bias::full_scale_bench $sizes $design]
+    set cap [dict get $sizes loop_cap]
+    set lines [list "cim_bias loop step, tt 27 C" ".lib cornerMOSlv.lib mos_tt" ".lib cornerCAP.lib cap_typ" \
+        ".lib cornerRES.lib res_typ" ".temp 27"]
+    foreach instance [dict get $bench instances] {
+        lappend lines [cim_bias::instance_line $instance]
+    }
+    set replace [dict create CX [list \
+        [format "XCX X VSS cap_cmim w=%.8g l=%.8g m=1" [expr {[dict get $cap w] * 1e-6}] [expr {[dict get $cap l] * 1e-6}]] \
+        "IINJ 0 X pwl(0 0 2u 0 2.001u 20n)"]]
+    variable stack
+    lappend lines [cim_bias::subckt cim_bias $sizes $replace] ".include $stack" ".param vdd=[dict get $design vdd]" \
+        ".option method=gear reltol=1e-4 rshunt=1e12" ".control" "tran 0.1n 2.6u 0 0.5n" \
+        "meas tran before find v(VBN) at=1.99u" "meas tran after find v(VBN) at=2.55u" \
+        "let target = before + 0.632 * (after - before)" \
+        "meas tran crossed when v(VBN)=target cross=1 from=2.001u to=2.55u" \
+        "let loop_ns = (crossed - 2.001e-6) * 1e9" "let shift_mv = (after - before) * 1e3" \
+        {echo "loop_ns = $&loop_ns"} {echo "shift_mv = $&shift_mv"} {echo "@fig finished 1"} ".endc" ".end"
+    return [join $lines \n]
+}
+
+namespace eval ::cim_bias::diode {
+    variable loop [run loop [loop_deck]]
+
+    test cim_bias_diode-2.6 {the loop's time constant agrees with C_X over the replica's gm within a factor of 2} -body {
+        set r [ratio [expr {[dict get $loop loop_ns] * 1e-9}] [dict get $predicted loop_tau]]
+        expr {$r > 0.5 && $r < 2}
+    } -result 1
+}
+
 namespace eval ::cim_bias::diode {
     cleanupTests
 }
