@@ -346,24 +346,24 @@ proc cim_bias::currents {design} {
 # report
 # ==========================================================================
 
+# One line a point of a figure over the candidate lengths, in mV
+proc cim_bias::candidate_table {result lengths key} {
+    set lines [list [format "%-16s %s" point [join [lmap l $lengths {format "L=%-6s" $l}] " "]]]
+    foreach row [dict get $result rows] {
+        lappend lines [format "%-16s %s" [si_pair::label [dict get $row condition]] \
+            [join [lmap l $lengths {format "%-8.1f" [expr {1e3 * [dict get $row $key.[string map {. p} $l]]}]}] " "]]
+    }
+    return $lines
+}
+
 proc cim_bias::report {design result} {
     set lines {}
     lappend lines "Sizing report of cim_bias, written by trumirrorsizer size" ""
     lappend lines "Reference resistor (0.15 um PMOS, gate at VSS) at one bias unit: VDD - VREF in mV"
-    set lengths [dict get $design bias_ref_lengths]
-    lappend lines [format "%-16s %s" point [join [lmap l $lengths {format "L=%-6s" $l}] " "]]
-    foreach row [dict get $result rows] {
-        lappend lines [format "%-16s %s" [si_pair::label [dict get $row condition]] \
-            [join [lmap l $lengths {format "%-8.1f" [expr {1e3 * [dict get $row vds1.[string map {. p} $l]]}]}] " "]]
-    }
+    lappend lines {*}[candidate_table $result [dict get $design bias_ref_lengths] vds1]
     lappend lines "chosen L = [dict get $result chosen ref_resistor] um, nearest [dict get $design pair_vds1] V at tt, 27 C" ""
     lappend lines "VBL diode (0.15 um NMOS, two segments) at an eighth of IREF: VBL in mV"
-    set lengths [dict get $design bias_vbl_lengths]
-    lappend lines [format "%-16s %s" point [join [lmap l $lengths {format "L=%-6s" $l}] " "]]
-    foreach row [dict get $result rows] {
-        lappend lines [format "%-16s %s" [si_pair::label [dict get $row condition]] \
-            [join [lmap l $lengths {format "%-8.1f" [expr {1e3 * [dict get $row vbl.[string map {. p} $l]]}]}] " "]]
-    }
+    lappend lines {*}[candidate_table $result [dict get $design bias_vbl_lengths] vbl]
     lappend lines "chosen L = [dict get $result chosen vbl_diode] um, nearest [dict get $design vbl] V at tt, 27 C" ""
     lappend lines "Predictions: replica at IREF with its drain at VBL, the VBN line of 16 cells, the replica and its copy"
     lappend lines [format "%-16s %8s %9s %9s %10s %10s %11s" point VBN_V gm_uA/V line_pF loop_ns line_ns diode_ns]

@@ -17,15 +17,20 @@ The design review of the plan (Design review of the plan, section 2) gave eight 
 
 ## 2. Findings of the read-out review and its probes
 
-The review of the read-out and the feasibility probes (Design review of the plan, sections 5 and 6) gave findings R9 to R23. The table below holds those that the pair covers; the others come with the bias cell and the read-out. The runs are on the extracted pair unless the row says otherwise, and the figures are those of the si_pair datasheet, section 7.
+The review of the read-out and the feasibility probes (Design review of the plan, sections 5 and 6) gave findings R9 to R23. The table below holds those that the pair and the bias cell cover; the others come with the read-out. The runs are on the extracted pair unless the row says otherwise, and the figures are those of the si_pair datasheet, section 7.
 
 | No. | Finding | State | Covered by |
 |---|---|---|---|
+| R9 | VBN cannot wake within 500 ns, and H_ref is taken before it settles. | covered by a bench-side copy; the driver's wake not met | tests/cim_bias_diode.test runs the bias bench with the plain diode of the probe on VBN at tt, 27 C: I_BL takes 1.87 us to come within 1% of its value 2.3 us after t0, against the probe's 1.8 us. The cell's driver brings I_BL within 0.1% by 227 ns to 286 ns at four of the nine points on the extracted cell and not within the 300 ns track at five; the row readout_bias_wake is listed in signoff/pending (cim_bias datasheet, section 7). H_ref comes with the read-out's wake bench. |
+| R10 | Every sample kicks VBN. | covered by a bench-side copy; met at 5 of 9 points | The same copy shows I_BL 10.8% off at half the track after 16 inputs rise. The driver holds I_BL within 0.1% of 16 uA from half the track time after a step from code 0 to 16 and from 16 to 8 at 5 of the 9 points on the extracted cell, 0.175% at worst (ss, 125 C), and at 8 of 9 on the schematic; the row readout_vbn_step is listed in signoff/pending. |
 | R11 | Switch leakage with a rail across it droops the held gate. | covered on the extracted pair | No device on a held gate has a rail across it in hold, and both cells go through the same phases (si_pair datasheet, section 9). The row pair_droop reads the droop with the bitline side in hold and OUTN at 0.4 V and at 0.8 V: 0.367% of full scale at ff, 125 C. tests/si_pair_hold.test is a bench-side copy that pulls A, the far side of S2, to VSS in hold: at ff, 125 C on the schematic the droop rises from 0.34% to 0.71% in the memory cell and from 0.26% to 0.63% in the reference cell, and the test requires 1.5 times or more. |
+| R17 | The VBN driver fits only just, and its followers' offset goes to every unit current. | measured; budget and 3 sigma not met | The followers sit inside the replica loop, so their offset does not reach VBN. full_scale is 0.026% to 0.868% at the nine points on the extracted cell; forty mismatch samples give a mean plus 3 sigma of 2.16% from the single-unit replica (row readout_full_scale_3sigma, listed). The cell draws 4.8 uA to 6.0 uA with IREF in hold and 19.7 uA to 24.6 uA in track against shares of 2.5 uA and 17.5 uA; no driver built here fits, and the steering cell of the plan is not taken up (cim_bias datasheet, section 10). |
+| R18 | Trapezoidal integration hides the bitline current. | covered | The bias benches run with Gear integration, as the pair's and the bitcell's do. |
 | R14 | A single-stage regulating amplifier leaves the output resistance short. | covered on the extracted pair | The regulating amplifier has two stages behind followers. The row pair_held_error reads H with the outputs at (0.8, 0.4) V and (0.4, 0.8) V besides the equal pairs: 0.66% at worst, at tt and ff, -40 C, and the reading at (0.8, 0.4) V is the worst at every point. The cell's predicted rout of 7.8 MOhm to 14 MOhm is set by J, and tests/si_pair_predictions.test compares it with an AC run (ratio 1.21). |
 | R15 | Droop at ff, 125 C was twice its share with the two gates at different voltages. | covered on the extracted pair | The row pair_droop: 0.367% at ff, 125 C against half of 1%; the schematic gives 0.337%. |
 | R19 | The memory's own gate current, not switch leakage, sets the droop. | covered on the extracted pair | The memory is 20u/1u as four units, at a lower gate-source voltage at full scale. The size step predicts -62.6 nA of droop at ff, 125 C, the transient of tests/si_pair_predictions.test agrees within a ratio of 0.90, and pair_droop measures 0.367%. |
 | R21 | At ss, 125 C the cell missed held error for a cause not known then. | covered on the extracted pair | The si_pair datasheet, section 7, explains it: the probe's input loop had little phase margin with the regulating loop at its crossover, and this pair's regulating loop crosses at four times the input loop's crossover. ss, 125 C gives 0.394% on the schematic and 0.640% extracted. On an earlier version of the layout the same cause came back at every point through 1.65 fF from D onto the regulating amplifier's first-stage output: the input loop rang at about 8 MHz and the held error reached 4.58% at ff, 27 C, until the routing kept aggressors off that node. |
+| R23 | The wake needs every bias current within 0.5% of final before the sample, and VREF steady to 0.3 mV. | measured; not met | The row readout_bias_wake times J, the followers' sinks and the tails of the pair's stand-ins against 0.5% in ratio up to the end of the first track, and VREF against 0.3 mV up to the first read: 328 ns to 365 ns on the extracted cell, VREF being the last at every point. J and the sinks are not inside 0.5% by the end of the first 300 ns track at any point; NB carries 1.8 pF of the pair's gates. |
 
 ## 3. Cases of the second review
 
@@ -35,7 +40,7 @@ The second review of the plan gave six cases, found by reading. Each is listed b
 |---|---|---|
 | 1 | IN may be released before the sample is taken, and no bench releases it. | not built yet; the held_error row's pending reason asks the read-out bench to drop every IN at a specified hold time after SAMPLE falls |
 | 2 | Equal output voltages in the bench hide the output resistance of the bias sinks J. | not built yet; the held_error row's pending reason asks for readings with OUTP and OUTN at unequal voltages |
-| 3 | No row checks that a cell sinks 1 uA. | in part: the row unit_current holds each extracted cell to 1% of a 1 uA reference at all nine points. The read-out's bias, which sets the full scale of the column, is not built yet, and its pending row asks for a row of I_BL(16)/16 against 1 uA |
+| 3 | No row checks that a cell sinks 1 uA. | covered for the bias cell: the row unit_current holds each extracted cell to 1% of a 1 uA reference at all nine points, and the row full_scale holds I_BL(16)/16 of the extracted stack under the extracted bias cell to 2% of IREF at all nine points (0.026% to 0.868%). The column's own run of it comes with the column |
 | 4 | The supply-range check can miss read-out failure at 1.14 V and never runs 1.26 V. | not built yet; the crossing study's pending reason lists the added runs |
 | 5 | The write patterns cannot tell apart cells whose indices differ by an even number. | not built yet; the write_read row's pending reason asks for the index-bit patterns |
 | 6 | No row checks that weights survive power-down. | not built yet; the write_read row's pending reason asks for 5 us of power-down between write and read |
@@ -54,3 +59,8 @@ The times below were taken on the 8-core machine of this project on one run each
 | .ci/run on a fresh clone, all stages | 8 min 34 s | 28.2 core-min |
 | `trumirrorsizer size designs/cim_column.tcl`, the bitcell and the pair | 42 s | 2.9 core-min |
 | `trumirrorsizer schematics`, mostly the routing of si_cell | 36 s | 0.6 core-min |
+| the bias bench at nine points on the extracted cell and stack, `signoff sim signoff/cim_column.toml bias --at temp=-40,27,125` | 1 min 11 s | 5.4 core-min |
+| the full-scale bench at nine points and 40 mismatch samples on the extracted cell, `signoff sim signoff/cim_column.toml biasfs --samples 40` | 2 min 13 s | 16.3 core-min |
+| `signoff run signoff/cim_column.toml`, whole, with the bias cell added | 6 min 23 s | 45.5 core-min |
+| `trumirrorsizer size designs/cim_column.tcl`, with the bias cell | 34 s | 2.5 core-min |
+| `trumirrorsizer schematics`, with the routing of cim_bias | 78 s | 1.3 core-min |
