@@ -9,14 +9,14 @@ The cell holds the parts below.
 | Part | Devices | Function |
 |---|---|---|
 | Replica loop | MC, MR1 and MR2, CX | IREF enters the loop node X and flows through the cascode MC into a copy of the unit source whose gate is VBN and whose drain is held at VBL. X rises until the replica carries IREF. |
-| Output | MF (eleven sections), MDS, MSK; MK, MKS | NMOS followers from X drive VBN. The sections and their sinks carry 1 uA each while SAMPLE is high; the keeper carries 1 uA always. |
+| Output | MF (eleven sections), MDS and MSK, the keeper MK and MKS | NMOS followers from X drive VBN. The sections and their sinks carry 1 uA each while SAMPLE is high; the keeper carries 1 uA always. |
 | Hold capacitor | CH, MHS | joins X in hold, where only the keeper drives the line and the loop would ring |
 | Copy and PB | MCP1, MCP2, MPB, MPBS | a second unit source on VBN draws IREF's copy from the PMOS diode that makes PB |
-| Bias lines | MMNS, MNS; MMNF, MNSS; MMNB, MNB; MMNC, MNC | PB's mirrors feed the NMOS diodes of NS (the keeper's sink), NSS (the sections' sinks, fed only while SAMPLE is high), NB and NC |
-| Wake boosts | MMBB, MBD, MBS1 to MBS3; MMCB, MCD, MCS1 to MCS3 | eight more units of NB's diode and four of NC's, with their feeds, joined to NB and NC through the first track after power-down |
-| VBL and VC | MMVC, MVCD, MVB1, MVB2, MVF, MVFS, CVC | a long diode near its zero-TC point sets VBL; VC is VBL plus the gate voltage of a copy of MC at the same current density, and the follower MVF, matched to MC, drives VBL |
-| VREF | MRR, MRS, MRF1 to MRF4, CRF | a PMOS in its linear region from VDD carries one bias unit; its sink's gate is NC filtered by a long PMOS chain onto CRF |
-| Presets | MDV0 to MDV5 | six PMOS diodes in series, each in its own well, divide VDD into sixths; PRM is 3/6 and PRR 4/6 of VDD |
+| Bias lines | MMNS and MNS, MMNF and MNSS, MMNB and MNB, MMNC and MNC | PB's mirrors feed the NMOS diodes of NS (the keeper's sink), NSS (the sections' sinks, fed only while SAMPLE is high), NB and NC |
+| Wake boosts | MMBB, MBD, MBS1 to MBS3 for NB, MMCB, MCD, MCS1 to MCS3 for NC | eight more units of NB's diode and four of NC's, with their feeds, joined to NB and NC through the first track after power-down |
+| VBL and VC | MMVC, MVCD, MVB1, MVB2, MVF, MVFS, CVC | a long diode near its zero-TC point sets VBL. VC is VBL plus the gate voltage of a copy of MC at the same current density, and the follower MVF, matched to MC, drives VBL |
+| VREF | MRR, MRS, MRF1 to MRF4, CRF | a PMOS in its linear region from VDD carries one bias unit. Its sink's gate is NC filtered by a long PMOS chain onto CRF |
+| Presets | MDV0 to MDV5 | six PMOS diodes in series, each in its own well, divide VDD into sixths, of which PRM is 3/6 and PRR 4/6 |
 | Logic | MLI1 to MLD6 | the phases S and SB (SAMPLE and not PD), HB (hold and not PD), and the wake latch WK with its delayed copy WKD |
 
 Four choices set the topology. The followers sit inside the replica loop, so their offset does not reach VBN, and only the replica's own mismatch does (design review R17). The sections switch with SAMPLE at a fixed current density, so that the follower's gate-source voltage, and with it X, is the same in track and in hold. The sections' sinks take their gate from NSS, a line of their own that is fed only in track: in a trial on the schematic with the sinks on a line shared with the keeper, the sinks' drains jumping at each switch kicked that line and left I_BL 1.3% off at half the track time. In power-down PB, VC and the filtered gate of VREF's sink keep their levels on their own capacitance, because their feeds depend on PB, which cannot wake faster than the loop that makes it.
@@ -29,7 +29,7 @@ The cell has the pins in the table below.
 |---|---|---|
 | IREF | input | 1 uA sunk by the block, shunted to VSS in power-down |
 | PD | input | power-down, active high |
-| SAMPLE | input | the sections drive VBN while it is high; in the read-out it comes from a phase that falls after S2' opens |
+| SAMPLE | input | the sections drive VBN while it is high. In the read-out it comes from a phase that falls after S2' opens |
 | VBN | output | gate of the bitcells' unit sources |
 | VBL | output | bitline level of the pair's input amplifiers and of the park switches |
 | VREF | output | VDD less Vds1, the level of the memory drain X in the pair |
@@ -43,16 +43,16 @@ The cell works in the states below.
 
 | State | What happens |
 |---|---|
-| Track | SAMPLE is high. The sections and their sinks drive VBN from X; CH is apart from X and keeps its level. |
-| Hold | SAMPLE is low. The keeper alone drives VBN; CH joins X, so that the loop, now driving VBN through the keeper's 1 uA, stays stable. |
+| Track | SAMPLE is high. The sections and their sinks drive VBN from X. CH is apart from X and keeps its level. |
+| Hold | SAMPLE is low. The keeper alone drives VBN, and CH joins X, so that the loop, now driving VBN through the keeper's 1 uA, stays stable. |
 | Power-down | PD is high. IREF is shunted to VSS, VBN, NB, NC and NS are clamped to VSS, every feed of the bias lines is cut and VREF's sink is opened, so no bias current flows. X is preset to PRR and the replica's drain to VBL. PB, VC and the filtered gate of VREF's sink are held on their capacitance. |
-| Wake | PD falls, and in the bench IREF rises and SAMPLE rises at the same time. The wake latch WK is set by PD and cleared by the first hold: until then NB and NC are fed and loaded by their boosts as well, at the same current density, and the boosts' feeds stop a few nanoseconds after their diodes leave NB and NC. |
+| Wake | PD falls, and in the bench IREF rises and SAMPLE rises at the same time. The wake latch WK is set by PD and cleared by the first hold. Until then NB and NC are fed and loaded by their boosts as well, at the same current density, and the boosts' feeds stop a few nanoseconds after their diodes leave NB and NC. |
 
-The first power-up of the supply has no held levels to start from. PB then rises with VBN through the copy, and the cell takes longer than the wake row allows to reach its operating point.
+The first power-up of the supply was not simulated. PB and VC then have no held level to start from and rise with VBN through the copy.
 
 ## 4. Sizes
 
-The size step (`trumirrorsizer size designs/cim_column.tcl`) writes the sizes of the table below into build/sizes/cim_column.tcl and its study into build/sizes/cim_bias.report. The replica and the copy are the bitcell's unit source; the reference resistor and the VBL diode are chosen from operating points at the nine corner and temperature points; the other devices keep the sizes of the tool's table.
+The size step (`trumirrorsizer size designs/cim_column.tcl`) writes the sizes of the table below into build/sizes/cim_column.tcl and its study into build/sizes/cim_bias.report. The replica and the copy are the bitcell's unit source. The reference resistor and the VBL diode are chosen from operating points at the nine corner and temperature points, and the other devices keep the sizes of the tool's table.
 
 | Device | Size | Rule |
 |---|---|---|
@@ -64,7 +64,7 @@ The size step (`trumirrorsizer size designs/cim_column.tcl`) writes the sizes of
 | MF | 11 x 1u/0.13u | the design file's eleven sections |
 | MSK, MNSS | 11 x 2u/0.3u, 2u/0.3u | one sink a section, fed 1 uA from four PB units |
 | MK, MKS | 1u/0.13u, 2u/0.3u | a section's density at 1 uA |
-| CX | 7.24 um square, 80 fF | the design file's loop capacitor; the extracted loop node adds 20 fF of wiring and couplings |
+| CX | 7.24 um square, 80 fF | the design file's loop capacitor, set under 100 fF as the extracted loop node adds 20 fF of wiring and couplings |
 | CH | 25.76 um square, 1 pF | the design file's hold capacitor |
 | CVC, CRF | 18.2 um square, 0.5 pF | the design file's cascode and filter capacitors |
 | MBD, MCD | 8 and 4 units of NB's and NC's diodes | the design file's wake boosts |
@@ -84,7 +84,7 @@ The size step writes build/sizes/cim_bias.report. It finds the replica's VBN at 
 | VDD - VREF with the chosen resistor | 51.4 mV | 38.1 mV (ff, -40 C) to 77.4 mV (ss, 125 C) |
 | VBL with the chosen diode | 495 mV | 418 mV (ff, -40 C) to 582 mV (ss, 125 C) |
 
-Vds1 rises with temperature because the resistor's mobility falls while its current, a quarter of IREF, does not. VBL sits near the diode's zero-TC point and moves with the corners by 75 mV either way; the replica's drain follows it, so the unit current does not. The pair was sized at VBL = 0.5 V and Vds1 = 50 mV, and the read-out is the first place where both cells see these levels.
+Vds1 rises with temperature because the resistor's mobility falls while its current, a quarter of IREF, does not. VBL sits near the diode's zero-TC point and moves with the corners by 75 mV either way. The replica's drain follows it, so the unit current does not. The pair was sized at VBL = 0.5 V and Vds1 = 50 mV, and the read-out is the first place where both cells see these levels.
 
 ## 6. Layout
 
@@ -121,7 +121,7 @@ The table below holds the figures of `signoff run signoff/cim_column.toml` on th
 
 J and the followers' sinks are not inside 0.5% of their later values by the end of the first track at any point, and the tails at most points. The current in power-down at 27 C is 3.7 nA at tt, 0.7 nA at ss and 17.7 nA at ff, and 308 nA at ff, 125 C. Forty mismatch samples at tt, 27 C give a mean plus 3 sigma of full_scale of 2.16%, with I_BL(16) spread by 126 nA (one sigma).
 
-The rows are in the table below; those not met stand in signoff/pending with these figures.
+The rows are in the table below. Those not met stand in signoff/pending with these figures.
 
 | Row | Limit | Worst figure | Met |
 |---|---|---|---|
@@ -161,14 +161,14 @@ Each kind of predicted figure is compared at tt, 27 C with a second simulation i
 | Loop time constant, 14.2 ns | 20 nA stepped into the loop node: VBN reaches 63% of its 3.07 mV shift after 22.9 ns | 1.61 | 0.5 to 2 |
 | Plain diode's time constant, 367 ns | the plain diode's wake from 10% to 1% over ln 10: 307 ns | 0.84 | 0.5 to 2 |
 
-The cause of the higher supply currents was not isolated; the sinks of the sections and the keeper are short devices whose drains sit higher than their diodes'. The loop's prediction leaves out the twelve followers' gate capacitance on the loop node. The line's own time constant is not compared with a second simulation.
+The cause of the higher supply currents was not isolated. The sinks of the sections and the keeper are short devices whose drains sit higher than their diodes'. The loop's prediction leaves out the twelve followers' gate capacitance on the loop node. The line's own time constant is not compared with a second simulation.
 
 The bench's measures are tested in tests/cim_bias.test on decks whose currents and VREF are ideal sources with planted errors: a deviation of 0.11% and 0.09% of full scale after half the track, unequal deviations after the two steps in both orders, one before half the track that must not count, a wake of 260 ns and 240 ns, J settling after I_BL and the followers' sinks after J, VREF 0.5 mV off in the first hold and 0.2 mV off, supply currents in hold of 2.6 uA and 2.4 uA, the current in power-down, and a deck without J's source and one that stops early, which must fail. The same file's bench-side copy with the plain diode of design review R10 on VBN must show a kick over 10% after half the track, no settling within the first track and a wake over 1 us.
 
 ## 10. Not met and not built
 
-No driver built here fits the read-out's current budget (trumirrorsizer architecture, section 3.6). The plan gives the VBN driver with IREF 1.5 uA to 2 uA in hold and 12 uA to 17 uA in track, and VREF, VBL and the bias mirrors 0.5 uA; this cell draws 4.8 uA to 6.0 uA in hold and 19.7 uA to 24.6 uA in track. In hold IREF takes 1 uA, the keeper 1 uA, PB's diode 1 uA, the feeds of NS, NB, NC and VREF 0.25 uA each, VC and VBL 0.125 uA each, and the rest was not broken down. With the pair's 27.96 uA to 29.74 uA in hold, the read-out would draw 32.7 uA to 35.7 uA against 30 uA. The plan's fallback is the steering cell of section 3.5, which changes cim_bitcell so that the inputs no longer kick VBN; it was not taken up here, and the current rows stand in signoff/pending.
+No driver built here fits the read-out's current budget (trumirrorsizer architecture, section 3.6). The plan gives the VBN driver with IREF 1.5 uA to 2 uA in hold and 12 uA to 17 uA in track, and VREF, VBL and the bias mirrors 0.5 uA. This cell draws 4.8 uA to 6.0 uA in hold and 19.7 uA to 24.6 uA in track. In hold IREF takes 1 uA, the keeper 1 uA, PB's diode 1 uA, the feeds of NS, NB, NC and VREF 0.25 uA each, VC and VBL 0.125 uA each, and the rest was not broken down. With the pair's 27.96 uA to 29.74 uA in hold, the read-out would draw 32.7 uA to 35.7 uA against 30 uA. The plan's fallback is the steering cell of section 3.5, which changes cim_bitcell so that the inputs no longer kick VBN. It was not taken up here, and the current rows stand in signoff/pending.
 
-The other rows not met are the step after 16 inputs rise on the extracted cell at four points, the wake at every point, and the mean plus 3 sigma of full scale, for the causes in section 7. The IREF pin sits at the loop node, 0.92 V to 1.17 V, which the chip's bias generator must reach; a source with 0.1 V of headroom under VDD moved full scale at ss, -40 C from 0.9% to 1.5% on the schematic. The first power-up has no held levels for PB and VC, and the bench does not run it. The bench was not run at the 1.14 V and 1.26 V crossings.
+The other rows not met are the step after 16 inputs rise on the extracted cell at four points, the wake at every point, and the mean plus 3 sigma of full scale, for the causes in section 7. The IREF pin sits at the loop node, 0.92 V to 1.17 V, which the chip's bias generator must reach. In a trial on the schematic, a bench source whose current fell by a factor e for every 25 mV that its pin came nearer to 0.1 V above VDD moved full scale at ss, -40 C from 0.9% to 1.5%. The first power-up was not run. The bench was not run at the 1.14 V and 1.26 V crossings.
 
-After each step VBN moves, and the copy into PB passes a share of that to PB and from there to NB, NC and the pair's bias currents: in the first hold after the wake, when 16 inputs are released, J moved by up to 8% at tt, 27 C on the schematic cell with the extracted stack. The read-out's rows will show whether that matters. A copy whose gate saw VBN through a filter was tried; it raised the step figure at ff, 125 C to 0.2% and was not kept.
+After each step VBN moves, and the copy into PB passes a share of that to PB and from there to NB, NC and the pair's bias currents. In the first hold after the wake, when 16 inputs are released, J moved by up to 8% at tt, 27 C on the schematic cell with the extracted stack. The read-out's rows will show whether that matters. A copy whose gate saw VBN through a filter was tried. It raised the step figure at ff, 125 C to 0.2% and was not kept.
