@@ -61,12 +61,12 @@ build/gds/cim_bitcell_stack.gds: layout/cim_bitcell_stack.py layout/common.py bu
 	$(KLAYOUT) -zz -r layout/cim_bitcell_stack.py -rd cell=build/gds/cim_bitcell.gds -rd output=$@
 
 # The pair is drawn from its netlist, which gives the devices and their nets.
-build/gds/si_pair.gds: layout/si_pair.py layout/common.py $(SIZES) build/netlists/si_pair.spice
+build/gds/si_pair.gds: layout/si_pair.py layout/common.py layout/route.py $(SIZES) build/netlists/si_pair.spice
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/si_pair.py -rd sizes=$(SIZES) -rd netlist=build/netlists/si_pair.spice -rd output=$@
 
 # So is the bias cell.
-build/gds/cim_bias.gds: layout/cim_bias.py layout/common.py $(SIZES) build/netlists/cim_bias.spice
+build/gds/cim_bias.gds: layout/cim_bias.py layout/common.py layout/route.py $(SIZES) build/netlists/cim_bias.spice
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/cim_bias.py -rd sizes=$(SIZES) -rd netlist=build/netlists/cim_bias.spice -rd output=$@
 
