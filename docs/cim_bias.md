@@ -133,7 +133,7 @@ The rows are in the table below. Those not met stand in signoff/pending with the
 | readout_bias_current_track | at most 17.5 uA | 24.6 uA, ff, 125 C | no |
 | readout_bias_pd | at most 20 nA at 27 C | 17.7 nA, ff | yes |
 
-The track time is the design file's 300 ns, the pair's track and fine phases, until the read-out sets t_track. On the schematic cell and the schematic stack the step figure is 0.004% to 0.072% at eight points and 0.125% at ff, 125 C (`signoff sim signoff/cim_column.toml bias --schematic --at temp=-40,27,125`). Extraction slows the loop: the same schematic with the devices' layout flag pre_layout=0, which the extracted devices carry, gave 0.062% at tt, 27 C against 0.043%, and the extracted cell 0.114%; removing the wiring resistance, the loop node's and VBN's ground capacitance or any one coupling from the extracted netlist moved it by less than 0.01%.
+The track time is the design file's 300 ns, the pair's track and fine phases, until the read-out sets t_track. On the schematic cell and the schematic stack the step figure is 0.004% to 0.072% at eight points and 0.125% at ff, 125 C (`signoff sim signoff/cim_column.toml bias --schematic --at temp=-40,27,125`). Extraction slows the loop: the same schematic with the devices' layout flag pre_layout=0, which the extracted devices carry, gave 0.062% at tt, 27 C against 0.043%, and the extracted cell 0.114%; removing the wiring resistance, the loop node's and VBN's ground capacitance or any one coupling from the extracted netlist moved it by less than 0.01%. In a trial on the extracted netlists of the CI run, CX drawn at 5.2 um square instead of 7.24 um gave 0.093% at tt, 27 C, 0.083% at ff, 27 C, 0.095% at ff, 125 C and 0.115% at ss, 125 C. It was not run at the other points, the wake or the mismatch samples, and was not adopted.
 
 ## 8. Against the design review's probes
 

@@ -62,5 +62,6 @@ The times below were taken on the 8-core machine of this project on one run each
 | the bias bench at nine points on the extracted cell and stack, `signoff sim signoff/cim_column.toml bias --at temp=-40,27,125` | 1 min 11 s | 5.4 core-min |
 | the full-scale bench at nine points and 40 mismatch samples on the extracted cell, `signoff sim signoff/cim_column.toml biasfs --samples 40` | 2 min 13 s | 16.3 core-min |
 | `signoff run signoff/cim_column.toml`, whole, with the bias cell added | 6 min 23 s | 45.5 core-min |
+| .ci/run on a fresh clone with an empty HOME, all stages, with the bias cell | 10 min 3 s | 44.4 core-min |
 | `trumirrorsizer size designs/cim_column.tcl`, with the bias cell | 34 s | 2.5 core-min |
 | `trumirrorsizer schematics`, with the routing of cim_bias | 78 s | 1.3 core-min |
