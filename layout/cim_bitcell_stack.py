@@ -14,7 +14,7 @@ from common import fail
 NAME  = "cim_bitcell_stack"
 CELL  = "cim_bitcell"
 ROWS  = 16
-RAILS = ("BL", "VSSC", "VBN", "WBL", "WBLB", "VDD", "VSS")
+RAILS = ("BL", "DUMP", "VSSC", "VBN", "WBL", "WBLB", "VDD", "VSS")
 LINES = ("WL", "IN")
 
 # ---------------------------------------------------------------- inputs

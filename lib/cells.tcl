@@ -8,6 +8,7 @@ namespace eval cells {
     variable pmos {sg13g2_pr/sg13_lv_pmos.sym sg13_lv_pmos}
     variable bitcell_ports {
         {BL   inout}
+        {DUMP inout}
         {VSSC inout}
         {VBN  in}
         {WBL  in}
@@ -17,13 +18,16 @@ namespace eval cells {
         {VDD  inout}
         {VSS  inout}
     }
-    variable bitcell_roles {pullup pulldown access weight input unit ntap ptap}
+    variable bitcell_roles {pullup pulldown access weight input dump always input_bar inverter_p inverter_n
+        unit ntap ptap}
     variable bitcell_lines {WL IN}
     variable stack_rows    16
 
     # Places on the bitcell's sheet as x, y, rotation and flip. The latch
-    # sits on the left and the compute stack in a column on the right, each
-    # unit segment a row below MI. Ports stand on the edges named.
+    # sits on the left, the steering stack in the middle with the bitline
+    # path in the left column and the dump path in the two columns to its
+    # right, each unit segment a row below MI, and the input's inverter on
+    # the right. Ports stand on the edges named.
     variable bitcell_places {
         MPL {   0 -160 0 1}
         MNL {   0   40 0 1}
@@ -33,11 +37,17 @@ namespace eval cells {
         MAR { 360  -60 0 0}
         MW  { 560   80 0 0}
         MI  { 560  180 0 0}
+        MWB { 720   80 0 0}
+        MA  { 880   80 0 0}
+        MIB { 880  180 0 0}
+        MPI {1080 -160 0 0}
+        MNI {1080   40 0 0}
         RNT { 100 -260 2 0}
         RPT { 100  150 0 0}
     }
     variable bitcell_edges {
         BL   { 580 top}
+        DUMP { 900 top}
         VSSC { 580 bottom}
         VBN  { 520 bottom}
         WBL  {-140 left}
@@ -56,6 +66,7 @@ namespace eval cells {
     variable stack_lines   {WL 20 IN 40}
     variable stack_edges {
         BL   { 140 top}
+        DUMP { 180 top}
         VDD  { 100 top}
         VBN  {-110 top}
         WBL  {-130 top}
@@ -140,9 +151,14 @@ proc cells::bitcell {sizes} {
         [instances MNR nmos $pulldown QB   Q   VSS  SUB] \
         [instances MAL nmos $access   WBL  WL  Q    SUB] \
         [instances MAR nmos $access   WBLB WL  QB   SUB] \
-        [instances MW  nmos $weight   BL   Q   N1   SUB] \
-        [instances MI  nmos $input    N1   IN  N2   SUB] \
-        [instances MU  nmos $unit     N2   VBN VSSC SUB] \
+        [instances MW  nmos $weight    BL   Q   N1   SUB] \
+        [instances MI  nmos $input     N1   IN  N2   SUB] \
+        [instances MWB nmos $dump      DUMP QB  N1   SUB] \
+        [instances MIB nmos $input_bar N3   INB N2   SUB] \
+        [instances MA  nmos $always    DUMP VDD N3   SUB] \
+        [instances MPI pmos $inverter_p INB IN  VDD  WELL] \
+        [instances MNI nmos $inverter_n INB IN  VSS  SUB] \
+        [instances MU  nmos $unit      N2   VBN VSSC SUB] \
         [tap RNT ntap1 [device $sizes cim_bitcell ntap] VDD WELL] \
         [tap RPT ptap1 [device $sizes cim_bitcell ptap] VSS SUB]]
     return [bitcell_sheet $devices]
@@ -263,7 +279,9 @@ proc cells::pwl {steps} {
 
 # Writes 0, 1, 0 and 1 and reads each weight but the first through the
 # compute stack. Between, the unit current is taken at both ends of the
-# bitline window and the leakage of a stack that is off by IN and by Q.
+# bitline window, and the current that a cell steered to DUMP by IN or by
+# its weight leaves on BL. DUMP is held at VBL, as the bias cell holds it.
+# The bitline current is read at BL's own source.
 # The unit source is biased by a copy of itself, kept at VBL and 1 LSB by an
 # ideal amplifier, so that the figure is the cell's error alone.
 proc cells::bitcell_bench {sizes design} {
@@ -278,6 +296,7 @@ proc cells::bitcell_bench {sizes design} {
     set sources {
         VVDD  VDD  0      {{vdd}}
         VVSSC VSSC 0      0
+        VDUMP DUMP 0      VBL_LEVEL
         VREF  VBLREF 0    VBL_LEVEL
     }
     set sources [string map [list VBL_LEVEL $vbl] $sources]
@@ -313,24 +332,29 @@ proc cells::bitcell_bench {sizes design} {
 
     # ------------------------------------------------------------ cell
     lappend instances [dict create name x1 symbol cim_bitcell.sym props {} \
-        pins {BL BL VSSC VSSC VBN VBN WBL WBL WBLB WBLB WL WL IN IN VDD VDD VSS 0}]
+        pins {BL BL DUMP DUMP VSSC VSSC VBN VBN WBL WBL WBLB WBLB WL WL IN IN VDD VDD VSS 0}]
 
     # ------------------------------------------------------------ measures
     set limit [expr {$lsb / 2}]
     set measures [join [concat $reference [list \
         ".param vdd=1.2" \
         ".tran 0.1n 1000n" \
-        ".meas tran read_one    avg i(VVSSC) from=250n to=300n" \
-        ".meas tran read_low    avg i(VVSSC) from=350n to=400n" \
-        ".meas tran read_high   avg i(VVSSC) from=450n to=500n" \
-        ".meas tran leak_input  avg i(VBL)   from=560n to=600n" \
-        ".meas tran leak_weight avg i(VBL)   from=750n to=800n" \
-        ".meas tran read_zero   avg i(VVSSC) from=750n to=800n" \
-        ".meas tran read_again  avg i(VVSSC) from=950n to=1000n" \
+        ".meas tran bl_one      avg i(VBL) from=250n to=300n" \
+        ".meas tran bl_low      avg i(VBL) from=350n to=400n" \
+        ".meas tran bl_high     avg i(VBL) from=450n to=500n" \
+        ".meas tran leak_input  avg i(VBL) from=560n to=600n" \
+        ".meas tran leak_weight avg i(VBL) from=750n to=800n" \
+        ".meas tran bl_zero     avg i(VBL) from=750n to=800n" \
+        ".meas tran bl_again    avg i(VBL) from=950n to=1000n" \
+        ".meas tran read_one        param='-bl_one'" \
+        ".meas tran read_low        param='-bl_low'" \
+        ".meas tran read_high       param='-bl_high'" \
+        ".meas tran read_zero       param='-bl_zero'" \
+        ".meas tran read_again      param='-bl_again'" \
         ".meas tran unit_ua         param='read_one * 1e6'" \
         ".meas tran unit_error_pct  param='abs(read_one - $lsb) / $lsb * 100'" \
         ".meas tran unit_change_pct param='abs(read_high - read_low) / read_one * 100'" \
-        ".meas tran off_na          param='max(-leak_input, -leak_weight) * 1e9'" \
+        ".meas tran off_na          param='max(abs(leak_input), abs(leak_weight)) * 1e9'" \
         ".meas tran write_errors    param='(read_one < $limit) + (read_zero > $limit) + (read_again < $limit)'"]] \n]
     set models ".lib cornerMOSlv.lib mos_tt"
     return [dict create instances $instances code [list [list models $models] [list measures $measures]]]

@@ -239,14 +239,22 @@ proc sizing::bitcell {design} {
     set switch  [switches $design]
     set latch   [latch $design]
     set sizes [dict create]
-    dict set sizes pullup   [dict get $latch pullup]
-    dict set sizes pulldown [dict get $latch pulldown]
-    dict set sizes access   [list w [dict get $latch chosen w] l [dict get $latch chosen l]]
-    dict set sizes weight   [list w [dict get $switch chosen w] l [dict get $switch chosen l]]
-    dict set sizes input    [list w [dict get $switch chosen w] l [dict get $switch chosen l]]
-    dict set sizes unit     [list w [dict get $unit chosen w] l [dict get $unit chosen l] \
+    dict set sizes pullup     [dict get $latch pullup]
+    dict set sizes pulldown   [dict get $latch pulldown]
+    dict set sizes access     [list w [dict get $latch chosen w] l [dict get $latch chosen l]]
+    dict set sizes weight     [list w [dict get $switch chosen w] l [dict get $switch chosen l]]
+    dict set sizes input      [list w [dict get $switch chosen w] l [dict get $switch chosen l]]
+
+    # The dump path copies the bitline path device for device, so that a
+    # unit's drain sits at one level whichever way it steers.
+    dict set sizes dump       [dict get $sizes weight]
+    dict set sizes always     [dict get $sizes weight]
+    dict set sizes input_bar  [dict get $sizes input]
+    dict set sizes inverter_p [dict get $latch pullup]
+    dict set sizes inverter_n [dict get $latch pulldown]
+    dict set sizes unit       [list w [dict get $unit chosen w] l [dict get $unit chosen l] \
         segments [dict get $unit chosen segments]]
-    dict set sizes ntap     [list w [dict get $design ntap_width] l [dict get $design ntap_length]]
-    dict set sizes ptap     [list w [dict get $design ptap_width] l [dict get $design ptap_length]]
+    dict set sizes ntap       [list w [dict get $design ntap_width] l [dict get $design ntap_length]]
+    dict set sizes ptap       [list w [dict get $design ptap_width] l [dict get $design ptap_length]]
     return [dict create sizes $sizes unit $unit switch $switch latch $latch]
 }
