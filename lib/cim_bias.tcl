@@ -12,7 +12,8 @@ namespace eval cim_bias {
     variable ports {
         {IREF   in}    {PD     in}    {SAMPLE in}    {VBN    out}   {VBL    out}
         {VREF   out}   {NB     out}   {NC     out}   {PB     out}   {PRM    out}
-        {PRR    out}   {VDD    inout} {VSS    inout}
+        {PRR    out}   {DUMP   inout} {VDDC   inout} {VSSC   inout} {VDD    inout}
+        {VSS    inout}
     }
 
     # name, role, type, then drain gate source bulk, or the two plates of a
@@ -64,12 +65,18 @@ namespace eval cim_bias {
         MXP   preset_p      pmos X     PDB    PRR   VDD
         MC    cascode       nmos X     VC     R     VSS
         MRP   switch_n      nmos R     PD     VBL   VSS
-        MR1   unit          nmos R     VBN    R1    VSS
-        MR2   unit          nmos R1    VBN    VSS   VSS
+        MRA1  unit          nmos R     VBN    RA1   VSS
+        MRA2  unit          nmos RA1   VBN    RA2   VSS
+        MRA3  unit          nmos RA2   VBN    RA3   VSS
+        MRA4  unit          nmos RA3   VBN    VSS   VSS
+        MRB1  unit          nmos R     VBN    RB1   VSS
+        MRB2  unit          nmos RB1   VBN    RB2   VSS
+        MRB3  unit          nmos RB2   VBN    RB3   VSS
+        MRB4  unit          nmos RB3   VBN    VSS   VSS
         CX    loop_cap      cap  X     VSS    -     -
         CH    hold_cap      cap  XH    VSS    -     -
         MHS   preset_p      pmos XH    HB     X     VDD
-        MDS   drain_switch  pmos DS    SB     VDD   VDD
+        MDS   drain_switch  pmos DS    WKEB   VDD   VDD
         MF    section       nmos DS    X      VBN   VSS
         MSK   section_sink  nmos VBN   NSS    VSS   VSS
         MKD   switch_p      pmos DK    PD     VDD   VDD
@@ -77,15 +84,17 @@ namespace eval cim_bias {
         MKS   keeper_sink   nmos VBN   NS     VSS   VSS
         MVC   clamp_n       nmos VBN   PD     VSS   VSS
         MCP1  unit          nmos PBD   VBN    CP1   VSS
-        MCP2  unit          nmos CP1   VBN    VSS   VSS
-        MPB   bias_p4       pmos PBD   PBD    VDD   VDD
+        MCP2  unit          nmos CP1   VBN    CP2   VSS
+        MCP3  unit          nmos CP2   VBN    CP3   VSS
+        MCP4  unit          nmos CP3   VBN    VSS   VSS
+        MPB   bias_p        pmos PBD   PBD    VDD   VDD
         MPBS  switch_p      pmos PB    PD     PBD   VDD
         MMNS  bias_p        pmos NSF   PB     VDD   VDD
         MNSW  feed_switch   pmos NS    PD     NSF   VDD
         MNS   sink_diode    nmos NS    NS     VSS   VSS
         MNSC  clamp_n       nmos NS    PD     VSS   VSS
         MMNF  bias_p4       pmos NF    PB     VDD   VDD
-        MNFS  switch_p      pmos NSS   SB     NF    VDD
+        MNFS  switch_p      pmos NSS   WKEB   NF    VDD
         MNSS  section_diode nmos NSS   NSS    VSS   VSS
         MMNB  bias_p        pmos NBF   PB     VDD   VDD
         MNBW  feed_switch   pmos NB    PD     NBF   VDD
@@ -122,6 +131,15 @@ namespace eval cim_bias {
         CRF   filter_cap    cap  NCR   VSS    -     -
         MRSW  switch_n      nmos VREF  PDB    RSD   VSS
         MRS   bias_cascode  nmos RSD   NCR    VSS   VSS
+        MDA1  dump_pair     nmos DG    DUMP   DT    VSS
+        MDA2  dump_pair     nmos DM    VBL    DT    VSS
+        MDL1  dump_load     pmos DG    DM     VDD   VDD
+        MDL2  dump_load     pmos DM    DM     VDD   VDD
+        MDT   dump_tail     nmos DT    NB     VSS   VSS
+        MDF   dump_follower nmos VDDC  DG     DUMP  VSS
+        MDK   bias_n        nmos DUMP  NB     VSSC  VSS
+        MDGC  clamp_n       nmos DG    PD     VSS   VSS
+        MDC   clamp_n       nmos DUMP  PD     VSS   VSS
     }
 
     # Roles kept at these sizes, in um. The unit source and its replica take
@@ -167,6 +185,10 @@ namespace eval cim_bias {
         cboost_switch {w 1    l 0.13 ng 1 m 1}
         cascode_copy  {w 0.15 l 1.2  ng 1 m 1}
         filter        {w 0.15 l 10   ng 1 m 1}
+        dump_pair     {w 4    l 2    ng 1 m 1}
+        dump_load     {w 2    l 4    ng 1 m 1}
+        dump_tail     {w 1    l 4    ng 1 m 2}
+        dump_follower {w 10   l 0.13 ng 1 m 1}
     }
 
     # Roles that work in their linear region, or as switches, by design
@@ -330,16 +352,18 @@ proc cim_bias::size {design unit} {
 }
 
 # The cell's own supply current in each phase, from the unit and bias
-# currents of its branches: IREF is counted apart, as the bench does.
+# currents of its branches: IREF is counted apart, as the bench does. The
+# sections and their sink line run in the first track after power-down only.
 proc cim_bias::currents {design} {
     set iref [dict get $design lsb]
     set unit [dict get $design pair_bias_unit]
     set sections [dict get $design bias_sections]
-    # always: PB diode at IREF, keeper sink 4 units, NS, NB, NC feeds, VC feed and VBL follower at half a unit each, VREF 1 unit
-    set always [expr {$iref + 4 * $unit + $unit + $unit + $unit + 0.5 * $unit + 0.5 * $unit + $unit}]
-    set track [expr {$always + $sections * $iref + 4 * $unit}]
-    set wake [expr {$track + ([dict get $design bias_boost] + [dict get $design bias_cascode_boost]) * $unit}]
-    return [dict create hold $always track $track wake $wake iref $iref]
+
+    # PB copy, keeper sink, NS, NB and NC feeds, VC feed and VBL follower, VREF, dump amplifier
+    set always [expr {$unit + 4 * $unit + 3 * $unit + 0.5 * $unit + 0.5 * $unit + $unit + 2 * $unit}]
+    set wake [expr {$always + $sections * $iref + 4 * $unit \
+        + ([dict get $design bias_boost] + [dict get $design bias_cascode_boost]) * $unit}]
+    return [dict create hold $always track $always wake $wake iref $iref]
 }
 
 # ==========================================================================
@@ -446,11 +470,14 @@ namespace eval cim_bias {
         MDV5 {-2400 -600 0 0}  MDV4 {-2400 -440 0 0}  MDV3 {-2400 -280 0 0}  MDV2 {-2400 -120 0 0}
         MDV1 {-2400   40 0 0}  MDV0 {-2400  200 0 0}
         MIP  {-2160 -600 0 0}  MIS  {-2160 -440 0 0}  MXP  {-2000 -600 0 0}
-        MC   {-2000 -280 0 0}  MRP  {-2160 -120 0 0}  MR1  {-2000  -80 0 0}  MR2  {-2000   80 0 0}
+        MC   {-2000 -280 0 0}  MRP  {-2160 -120 0 0}
+        MRA1 {-2000  -80 0 0}  MRA2 {-2000   80 0 0}  MRA3 {-2000  240 0 0}  MRA4 {-2000  400 0 0}
+        MRB1 {-1840  -80 0 0}  MRB2 {-1840   80 0 0}  MRB3 {-1840  240 0 0}  MRB4 {-1840  400 0 0}
         CX   {-1840 -280 0 0}  MHS  {-1700 -600 0 0}  CH   {-1700 -280 0 0}
         MDS  {-1480 -600 0 0}  MF   {-1480 -440 0 0}  MSK  {-1480  200 0 0}
         MKD  {-1320 -600 0 0}  MK   {-1320 -440 0 0}  MKS  {-1320  200 0 0}  MVC  {-1160  200 0 0}
-        MPB  { -960 -600 0 0}  MPBS { -960 -440 0 0}  MCP1 { -960  -80 0 0}  MCP2 { -960   80 0 0}
+        MPB  { -960 -600 0 0}  MPBS { -960 -440 0 0}
+        MCP1 { -960  -80 0 0}  MCP2 { -960   80 0 0}  MCP3 { -960  240 0 0}  MCP4 { -960  400 0 0}
         MMNS { -760 -600 0 0}  MNSW { -760 -440 0 0}  MNS  { -760  200 0 0}  MNSC { -600  200 0 0}
         MMNF { -440 -600 0 0}  MNFS { -440 -440 0 0}  MNSS { -440  200 0 0}
         MMNB { -280 -600 0 0}  MNBW { -280 -440 0 0}  MNB  { -280  200 0 0}  MNBC { -120  200 0 0}
@@ -465,6 +492,9 @@ namespace eval cim_bias {
         MRR  { 1640 -600 0 0}  MRS  { 1640  200 0 0}
         MRSW { 1640   40 0 0}  MRF1 { 1800 -440 0 0}  MRF2 { 1960 -440 0 0}  MRF3 { 2120 -440 0 0}  MRF4 { 2280 -440 0 0}
         CRF  { 2280 -200 0 0}
+        MDL2 { 2560 -600 0 1}  MDL1 { 2720 -600 0 0}  MDA2 { 2560 -280 0 1}  MDA1 { 2720 -280 0 0}
+        MDT  { 2640  -40 0 0}  MDGC { 2880 -120 0 0}  MDF  { 3040 -440 0 0}  MDK  { 3040  200 0 0}
+        MDC  { 3200  200 0 0}
     }
 }
 
@@ -483,7 +513,7 @@ proc cim_bias::schematic {sizes} {
             props [si_pair::instance_props $type [dict get $sizes $role]] pins $pins \
             at [list $x $y] orient [list $rotation $flip]]
     }
-    return [dict create ports [si_pair::sheet_ports $ports -4000 2600 -600] instances $instances]
+    return [dict create ports [si_pair::sheet_ports $ports -4000 3400 -600] instances $instances]
 }
 
 # ==========================================================================
@@ -491,9 +521,11 @@ proc cim_bias::schematic {sizes} {
 # ==========================================================================
 
 # Times of the bench in ns: a sample in operation, t_pd of power-down, the
-# wake at t0 with code 16, a step from code 0 to 16 and one from 16 to 8.
-# The two steps track long enough for I_BL to settle, and the figures read
-# it from half the track time after each step to the track time.
+# wake at t0 with code 16, a step from code 0 to 16, one from 16 to 8, and
+# one from 8 to 16 after four cells of the first eight were written 0 in
+# the hold before it. The steps track long enough for I_BL to settle, and
+# the figures read it from half the track time after each step to the
+# track time.
 proc cim_bias::schedule {design} {
     set track [expr {[dict get $design bias_track] * 1e9}]
     set in_hold [expr {[dict get $design bias_in_hold] * 1e9}]
@@ -501,8 +533,10 @@ proc cim_bias::schedule {design} {
     set t0 7000.0
     set rise 8000.0
     set fall [expr {$rise + $long + 500}]
+    set pattern [expr {$fall + $long + 500}]
     return [dict create track $track in_hold $in_hold long $long \
-        pd_from 2000.0 t0 $t0 rise $rise fall $fall end [expr {$fall + $long + 100}] \
+        pd_from 2000.0 t0 $t0 rise $rise fall $fall pattern $pattern write [expr {$fall + $long + 200}] \
+        end [expr {$pattern + $long + 100}] \
         read [expr {[dict get $design pair_read] * 1e9}]]
 }
 
@@ -535,17 +569,21 @@ proc cim_bias::bench_instances {design schedule} {
     set in_hold [dict get $s in_hold]
     set rise [dict get $s rise]
     set fall [dict get $s fall]
+    set pattern [dict get $s pattern]
+    set write [dict get $s write]
     set long [dict get $s long]
     set iref [dict get $design lsb]
     set sample [pwl [list 0 0 500 vdd [expr {500 + $long}] 0 $t0 {vdd} [expr {$t0 + $track}] 0 \
-        $rise {vdd} [expr {$rise + $long}] 0 $fall {vdd} [expr {$fall + $long}] 0]]
+        $rise {vdd} [expr {$rise + $long}] 0 $fall {vdd} [expr {$fall + $long}] 0 \
+        $pattern {vdd} [expr {$pattern + $long}] 0]]
     set enable [pwl [list 0 {vdd} 500 0 [expr {500 + $long}] {vdd} $t0 0 [expr {$t0 + $track}] {vdd} \
-        $rise 0 [expr {$rise + $long}] {vdd} $fall 0 [expr {$fall + $long}] {vdd}]]
+        $rise 0 [expr {$rise + $long}] {vdd} $fall 0 [expr {$fall + $long}] {vdd} \
+        $pattern 0 [expr {$pattern + $long}] {vdd}]]
     set released [expr {$t0 + $track + $in_hold}]
     set low [pwl [list 0 0 500 {vdd} [expr {500 + $long + $in_hold}] 0 [expr {$t0 - 500}] {vdd} \
         $released 0 $rise {vdd}]]
     set high [pwl [list 0 0 500 {vdd} [expr {500 + $long + $in_hold}] 0 [expr {$t0 - 500}] {vdd} \
-        $released 0 $rise {vdd} $fall 0]]
+        $released 0 $rise {vdd} $fall 0 $pattern {vdd}]]
     # The write takes 20 ns edges: sixteen latches flipping within 1 ns or
     # 5 ns stopped some mismatch samples for a time step too small.
     set sources [list \
@@ -553,8 +591,11 @@ proc cim_bias::bench_instances {design schedule} {
         vvddb    VDDB   0 "{vdd}" \
         vvssc    VSSC   0 0 \
         vwl      WL     0 "pwl(0 0 10n 0 30n {vdd} 60n {vdd} 80n 0)" \
-        vwbl     WBL    0 "{vdd}" \
-        vwblb    WBLB   0 0 \
+        vwlz     WLZ    0 [format "pwl(0 0 10n 0 30n {vdd} 60n {vdd} 80n 0 %.1fn 0 %.1fn {vdd} %.1fn {vdd} %.1fn 0)" \
+            $write [expr {$write + 20}] [expr {$write + 50}] [expr {$write + 70}]] \
+        vwbl     WBL    0 [pwl [list 0 {vdd} [expr {$write - 20}] 0 [expr {$write + 90}] {vdd}]] \
+        vwblb    WBLB   0 [pwl [list 0 0 [expr {$write - 20}] {vdd} [expr {$write + 90}] 0]] \
+        vvddc    VDDC   0 "{vdd}" \
         vpd      PD     0 [pwl [list 0 0 [dict get $s pd_from] {vdd} $t0 0]] \
         vsample  SAMPLE 0 $sample \
         venb     ENB    0 $enable \
@@ -598,12 +639,13 @@ proc cim_bias::bench_instances {design schedule} {
     foreach port $ports {
         set net [lindex $port 0]
         lappend pins $net [dict get {IREF IREF PD PD SAMPLE SAMPLE VBN VBN VBL VBL VREF VREF NB NB NC NC PB PB
-            PRM PRM PRR PRR VDD VDDB VSS 0} $net]
+            PRM PRM PRR PRR DUMP DUMP VDDC VDDC VSSC VSSC VDD VDDB VSS 0} $net]
     }
     lappend instances [dict create name xbias symbol cim_bias.sym props {} pins $pins]
-    set stack [list BL BL VSSC VSSC VBN VBN WBL WBL WBLB WBLB VDD VDD VSS 0]
+    # Cells 1, 3, 5 and 7 are written 0 again before the last step.
+    set stack [list BL BL DUMP DUMP VSSC VSSC VBN VBN WBL WBL WBLB WBLB VDD VDD VSS 0]
     for {set k 0} {$k < 16} {incr k} {
-        lappend stack WL$k WL IN$k [expr {$k < 8 ? "INL" : "INH"}]
+        lappend stack WL$k [expr {$k < 8 && $k % 2 ? "WLZ" : "WL"}] IN$k [expr {$k < 8 ? "INL" : "INH"}]
     }
     lappend instances [dict create name xstack symbol cim_bitcell_stack.sym props {} pins $stack]
     return $instances
@@ -616,6 +658,7 @@ proc cim_bias::measures {design schedule} {
     set track [dict get $s track]
     set rise [dict get $s rise]
     set fall [dict get $s fall]
+    set pattern [dict get $s pattern]
     set long [dict get $s long]
     set codes [dict get $design codes]
     set full [expr {$codes * [dict get $design lsb]}]
@@ -624,7 +667,7 @@ proc cim_bias::measures {design schedule} {
     set settle [list [expr {$rise + $long - 0.8 * $track}] [expr {$rise + $long}]]
     set hold [list [expr {$rise + $long + 100}] [expr {$fall - 50}]]
     set pd [list [expr {$t0 - 500}] [expr {$t0 - 50}]]
-    set lines [list "let ibl = i(vvssc)" "let ij = i(vj)" "let isink = i(vsinks)" "let itail = -i(vtail)" \
+    set lines [list "let ibl = i(vvssc) + i(vvddc)" "let ij = i(vj)" "let isink = i(vsinks)" "let itail = -i(vtail)" \
         "let ibias = -i(vvddb)" "let ires = i(virefm)"]
     foreach {name vector window} [list \
             ibl_f ibl $settle ij_f ij $settle isink_f isink $settle itail_f itail $settle \
@@ -635,9 +678,20 @@ proc cim_bias::measures {design schedule} {
         lappend lines [format "meas tran %s avg %s from=%.1fn to=%.1fn" $name $vector $from $to]
     }
     lappend lines [format "meas tran ibl8_f avg ibl from=%.1fn to=%.1fn" \
-        [expr {$fall + $long - 0.8 * $track}] [expr {$fall + $long}]]
+        [expr {$fall + $long - 0.8 * $track}] [expr {$fall + $long}]] \
+        [format "meas tran iblp_f avg ibl from=%.1fn to=%.1fn" \
+        [expr {$pattern + $long - 0.8 * $track}] [expr {$pattern + $long}]]
     # Steps: the largest deviation from half the track time after each step on
     lappend lines "let dev16 = abs(ibl - ibl_f) / $full * 100" "let dev8 = abs(ibl - ibl8_f) / $full * 100" \
+        "let devp = abs(ibl - iblp_f) / $full * 100" \
+        "let dump_error = abs(v(DUMP) - v(VBL)) * 1000" \
+        [format "meas tran dump_empty max dump_error from=%.1fn to=%.1fn" [expr {$rise - 300}] [expr {$rise - 50}]] \
+        [format "meas tran dump_full max dump_error from=%.1fn to=%.1fn" [lindex $settle 0] [lindex $settle 1]] \
+        [format "meas tran dump_half max dump_error from=%.1fn to=%.1fn" \
+            [expr {$fall + $long - 0.8 * $track}] [expr {$fall + $long}]] \
+        [format "meas tran dump_pattern max dump_error from=%.1fn to=%.1fn" \
+            [expr {$pattern + $long - 0.8 * $track}] [expr {$pattern + $long}]] \
+        [format "meas tran step_pattern max devp from=%.1fn to=%.1fn" [expr {$pattern + $half}] [expr {$pattern + $track}]] \
         [format "meas tran step_rise max dev16 from=%.1fn to=%.1fn" [expr {$rise + $half}] [expr {$rise + $track}]] \
         [format "meas tran step_fall max dev8 from=%.1fn to=%.1fn" [expr {$fall + $half}] [expr {$fall + $track}]]
     # Wake: the last time each error stands above its band after t0
@@ -660,7 +714,10 @@ proc cim_bias::measures {design schedule} {
             full_scale_pct   "abs(ibl_f / $codes - $iref) / $iref * 100" \
             step_rise_pct    step_rise \
             step_fall_pct    step_fall \
-            vbn_step_pct     "max(step_rise, step_fall)" \
+            step_pattern_pct step_pattern \
+            pattern_ua       "iblp_f * 1e6" \
+            dump_mv          "max(max(dump_empty, dump_full), max(dump_half, dump_pattern))" \
+            vbn_step_pct     "max(max(step_rise, step_fall), step_pattern)" \
             wake_ns          wake_ns \
             wake_bitline_ns  wake_bitline_ns \
             wake_bias_ns     wake_bias_ns \
@@ -750,7 +807,7 @@ proc cim_bias::instance_line {instance} {
             return "$name [join [lmap port $ports {dict get $pins [lindex $port 0]}]] cim_bias"
         }
         cim_bitcell_stack.sym {
-            set order {BL VSSC VBN WBL WBLB VDD VSS}
+            set order {BL DUMP VSSC VBN WBL WBLB VDD VSS}
             for {set k 0} {$k < 16} {incr k} { lappend order WL$k }
             for {set k 0} {$k < 16} {incr k} { lappend order IN$k }
             return "$name [join [lmap port $order {dict get $pins $port}]] cim_bitcell_stack"
