@@ -12,7 +12,9 @@ import common
 from common import box, fail, microns, snap, snap_up
 
 NAME  = "cim_bitcell"
-ROLES = ("pullup", "pulldown", "access", "weight", "input", "unit")
+ROLES = ("pullup", "pulldown", "access", "weight", "input", "dump", "always", "input_bar",
+         "inverter_p", "inverter_n", "unit")
+PMOS  = ("pullup", "inverter_p")
 TAPS  = ("ntap", "ptap")
 RAIL  = 0.30                    # width of the rails and the word and input lines
 
@@ -31,7 +33,7 @@ segments = int(segments)
 
 contacted_width = round(2 * rules["Cnt_c"] + rules["Cnt_a"], 4)
 for role in ROLES:
-    kind = "pmos" if role == "pullup" else "nmos"
+    kind = "pmos" if role in PMOS else "nmos"
     minimum = {"w": float(rules[f"{kind}_minW"].rstrip("u")), "l": float(rules[f"{kind}_minL"].rstrip("u"))}
     for dimension in ("w", "l"):
         value = sizes[role][dimension]
@@ -75,12 +77,17 @@ def put(shapes, left):
 # ==========================================================================
 
 # ---------------------------------------------------------------- variants
-pullup   = transistor("pmos", "pullup")
-pulldown = transistor("nmos", "pulldown")
-access   = transistor("nmos", "access", rotation=1)
-weight   = transistor("nmos", "weight")
-switch   = transistor("nmos", "input")
-unit     = transistor("nmos", "unit")
+pullup     = transistor("pmos", "pullup")
+pulldown   = transistor("nmos", "pulldown")
+access     = transistor("nmos", "access", rotation=1)
+weight     = transistor("nmos", "weight")
+dump       = transistor("nmos", "dump")
+always     = transistor("nmos", "always")
+complement = transistor("nmos", "input_bar")
+switch     = transistor("nmos", "input")
+inverter_p = transistor("pmos", "inverter_p")
+inverter_n = transistor("nmos", "inverter_n")
+unit       = transistor("nmos", "unit")
 substrate_tap = canvas.shapes("ptap1", {"w": microns(sizes["ptap"]["w"]), "l": microns(sizes["ptap"]["l"])})
 
 gate_pad  = canvas.shapes("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1})
@@ -125,30 +132,46 @@ weight_left  = weight_strip.center().x - weight.bbox("Activ").left - weight_patc
 to_weight    = max(rules["Act_b"], end_clear, access_patch + rules["M1_b"] - weight_left,
                    RAIL + rules["Mn_b"] - access_width / 2 - (weight_strip.center().x - weight.bbox("Activ").left))
 
+# Keep the inverter's VSS contact, widened to the Metal1 area rule, clear of
+# the Q strip of the pull-down beside it.
+tie_strip   = strips(inverter_n)[1]
+tie_patch   = max(tie_strip.width(), via_metal.width(),
+                  snap_up(rules["M1_d"] / max(tie_strip.height(), via_metal.height())))
+tie_reach   = tie_strip.center().x + tie_patch / 2 - inverter_n.bbox("Activ").right
+q_inset     = strips(pulldown)[0].left - pulldown.bbox("Activ").left
+to_pulldown = max(rules["Act_b"], tie_reach + rules["M1_b"] - q_inset)
+
 # ---------------------------------------------------------------- row
 nwell_left = rules["NW_b"] / 2
 ntap_left  = nwell_left + rules["NW_e"]
 mpl = put(pullup, ntap_left + ntap_width + p_to_ntap)
 mpr = put(pullup, mpl.bbox("Activ").right + rules["Act_b"])
-nwell_right = mpr.bbox("Activ").right + rules["NW_c"]
-mnl = put(pulldown, nwell_right + rules["NW_d"])
+mpi = put(inverter_p, mpr.bbox("Activ").right + rules["Act_b"])
+nwell_right = mpi.bbox("Activ").right + rules["NW_c"]
+mni = put(inverter_n, nwell_right + rules["NW_d"])
+mnl = put(pulldown, snap_up(mni.bbox("Activ").right + to_pulldown))
 tap = put(substrate_tap, mnl.bbox("Activ").right + n_to_ptap)
 mnr = put(pulldown, tap.bbox("Activ").right + n_to_ptap)
 mal = put(access, snap_up(mnr.bbox("Activ").right + to_access))
 x_wordline = mal.bbox("Activ").right + to_wordline
 mar = put(access, x_wordline + to_wordline)
 mw  = put(weight, snap_up(mar.bbox("Activ").right + to_weight))
-mi  = put(switch, mw.bbox("Activ").right + rules["Act_b"])
+mwb = put(dump, mw.bbox("Activ").right + rules["Act_b"])
+ma  = put(always, mwb.bbox("Activ").right + rules["Act_b"])
+mib = put(complement, ma.bbox("Activ").right + rules["Act_b"])
+mi  = put(switch, mib.bbox("Activ").right + rules["Act_b"])
 units = []
 for _ in range(segments):
     units.append(put(unit, (units[-1] if units else mi).bbox("Activ").right + rules["Act_b"]))
 mu = units[-1]
 
 # ---------------------------------------------------------------- nets of the strips
-nets = [(mpl, ("VDD", "Q"), False), (mpr, ("QB", "VDD"), False), (mnl, ("Q", "VSS"), False),
-        (mnr, ("VSS", "QB"), False), (mal, ("Q", "WBL"), True), (mar, ("WBLB", "QB"), True),
-        (mw, ("BL", "N1"), False), (mi, ("N1", "N2"), False)]
-stack_nets = ["N2"] + [f"N{index + 3}" for index in range(segments - 1)] + ["VSSC"]
+nets = [(mpl, ("VDD", "Q"), False), (mpr, ("QB", "VDD"), False), (mpi, ("VDD", "INB"), False),
+        (mni, ("INB", "VSS"), False), (mnl, ("Q", "VSS"), False), (mnr, ("VSS", "QB"), False),
+        (mal, ("Q", "WBL"), True), (mar, ("WBLB", "QB"), True), (mw, ("BL", "N1"), False),
+        (mwb, ("N1", "DUMP"), False), (ma, ("DUMP", "N3"), False), (mib, ("N3", "N2"), False),
+        (mi, ("N2", "N1"), False)]
+stack_nets = ["N2"] + [f"N{index + 4}" for index in range(segments - 1)] + ["VSSC"]
 nets += [(device, stack_nets[index:index + 2], False) for index, device in enumerate(units)]
 for device, names, rotated in nets:
     for item, net in zip(strips(device, rotated), names):
@@ -213,13 +236,45 @@ def track(terminals, net, above):
     return line
 
 
+def stub(joint, net):
+    """A Metal1 riser from the middle of a diffusion bridge, for a track to reach."""
+    middle = joint.center().x
+    return canvas.rect("Metal1", box(middle - rules["M1_a"] / 2, joint.bottom,
+                                     middle + rules["M1_a"] / 2, joint.top), net)
+
+
+def clear_height(*devices):
+    """The lowest centre of a Via1 landing kept M1_b above the strips of the devices."""
+    return max(item.top for device in devices for item in strips(device)) + rules["M1_b"] + via_metal.height() / 2
+
+
+def drop(pad, y, y_line, net):
+    """A Via1 on pad at height y, joined by a Metal2 column to the Metal3 line at y_line."""
+    x = pad.center().x
+    # A line just above the landing lifts the Via1 onto the Via2, so that the cuts stack.
+    if y <= y_line < y + via_metal.height():
+        y = y_line
+    landing = canvas.via("Metal1", "Metal2", x, y, net=net).bbox("Metal1")
+    canvas.rect("Metal1", common.metal1_patch(pad, landing, rules["M1_d"], "both"), net)
+    canvas.via("Metal2", "Metal3", x, y_line)
+    half = via_top.width() / 2
+    metal_patch("Metal2", box(x - half, min(y, y_line) - via_top.height() / 2,
+                              x + half, max(y, y_line) + via_top.height() / 2), False)
+    return landing
+
+
 # ---------------------------------------------------------------- gate contacts
 pad_mpl = pad_on(mpl, 1, "QB")
 pad_mpr = pad_on(mpr, -1, "Q")
+pad_mpi = pad_on(mpi, 1, "IN")
+pad_mni = pad_on(mni, 1, "IN")
 pad_mnl = pad_on(mnl, 1, "QB")
 pad_mnr = pad_on(mnr, -1, "Q")
 pad_mw  = pad_on(mw, -1, "Q")
-pad_mi  = pad_on(mi, -1, "IN")
+pad_mwb = pad_on(mwb, 1, "QB")
+pad_ma  = pad_on(ma, 1, "VDD")
+pad_mib = pad_on(mib, 1, "INB")
+pad_mi  = pad_on(mi, 1, "IN")
 unit_pads = [pad_on(device, 1, "VBN") for device in units]
 pad_mu    = box(unit_pads[0].left, unit_pads[0].bottom, unit_pads[-1].right, unit_pads[-1].top)
 canvas.rect("Metal1", pad_mu, "VBN")
@@ -228,10 +283,15 @@ pad_mal = canvas.via("GatPoly", "Metal1", mal.bbox("Activ").right + pad_offset, 
 pad_mar = canvas.via("GatPoly", "Metal1", mar.bbox("Activ").left - pad_offset, row_y, 1, "WL").bbox("Metal1")
 
 # ---------------------------------------------------------------- diffusion bridges
+bridge(strips(mpr)[1], strips(mpi)[0], "VDD")
+inverse = bridge(strips(mpi)[1], strips(mni)[0], "INB")
 bridge(strips(mnl)[1], strips(mnr)[0], "VSS")
-bridge(strips(mw)[1], strips(mi)[0], "N1")
-for index, device in enumerate(units):
-    bridge(strips((units[index - 1] if index else mi))[1], strips(device)[0], stack_nets[index])
+weight_joint = bridge(strips(mw)[1], strips(mwb)[0], "N1")
+bridge(strips(mwb)[1], strips(ma)[0], "DUMP")
+bridge(strips(ma)[1], strips(mib)[0], "N3")
+input_joint = bridge(strips(mib)[1], strips(mi)[0], "N2")
+for index in range(1, segments):
+    bridge(strips(units[index - 1])[1], strips(units[index])[0], stack_nets[index])
 
 # ---------------------------------------------------------------- rail contacts
 wbl_strip  = strips(mal, True)[1]
@@ -239,36 +299,65 @@ wblb_strip = strips(mar, True)[0]
 x_wbl  = mal.bbox("Activ").center().x
 x_wblb = mar.bbox("Activ").center().x
 x_bl   = strips(mw)[0].center().x
+x_dump = strips(mwb)[1].center().x
 x_vssc = strips(mu)[1].center().x
 x_vbn  = units[0].bbox("GatPoly").center().x
 x_vss  = tap.bbox("Activ").center().x
 x_vdd  = ntap_left + ntap_width / 2
+x_tie  = strips(mni)[1].center().x
 rail_via(wbl_strip, x_wbl, wbl_strip.center().y, "left", "WBL")
 rail_via(wblb_strip, x_wblb, wblb_strip.center().y, "right", "WBLB")
 rail_via(strips(mw)[0], x_bl, row_y, "both", "BL")
+rail_via(strips(mwb)[1], x_dump, row_y, "both", "DUMP")
 rail_via(strips(mu)[1], x_vssc, row_y, "both", "VSSC")
 rail_via(strips(mpr)[1], strips(mpr)[1].center().x, row_y, "both", "VDD")
 canvas.via("Metal1", "Metal2", x_vss, row_y, net="VSS")
 vbn = canvas.via("Metal1", "Metal2", x_vbn, pad_mu.bottom + via_metal.height() / 2, net="VBN")
 canvas.rect("Metal1", common.metal1_patch(unit_pads[0], vbn.bbox("Metal1"), rules["M1_d"], "both"), "VBN")
 
+# ---------------------------------------------------------------- inverter to the VSS rail
+rail_via(strips(mni)[1], x_tie, row_y, "both", "VSS")
+canvas.rect("Metal2", box(x_tie, row_y - rules["Mn_a"] / 2, x_vss, row_y + rules["Mn_a"] / 2))
+
 # ---------------------------------------------------------------- word line
 canvas.rect("Metal1", box(pad_mal.left, pad_mal.bottom, pad_mar.right, pad_mar.top), "WL")
 wordline = canvas.via("Metal1", "Metal3", x_wordline, row_y, net="WL")
 metal_patch("Metal2", wordline.bbox("Metal2"), False)
 
+# ---------------------------------------------------------------- Metal3 lines
+# No Metal1 track is free over the latch, so INB and the VDD of the always-on
+# gate cross it on Metal3, above the word line and at the narrowest width.
+strap     = rules["Mn_a"]
+y_input   = row_y - RAIL - rules["Mn_b"]
+y_inverse = row_y + RAIL / 2 + rules["Mn_b"] + strap / 2
+y_supply  = y_inverse + strap + rules["Mn_b"]
+
+# ---------------------------------------------------------------- inverter
+y_inverter = clear_height(mpi, mni)
+input_landing = drop(pad_mpi, y_inverter, y_input, "IN")
+canvas.rect("Metal1", box(pad_mpi.left, input_landing.bottom, pad_mni.right, input_landing.top), "IN")
+drop(inverse, inverse.center().y, y_inverse, "INB")
+
+# ---------------------------------------------------------------- stack gates
+drop(pad_ma, clear_height(ma), y_supply, "VDD")
+drop(pad_mib, clear_height(mib), y_inverse, "INB")
+drop(pad_mi, clear_height(mi), y_input, "IN")
+canvas.via("Metal2", "Metal3", x_vdd, y_supply)
+half = via_top.width() / 2
+canvas.rect("Metal3", box(inverse.center().x - half, y_inverse - strap / 2,
+                          pad_mib.center().x + half, y_inverse + strap / 2))
+canvas.rect("Metal3", box(x_vdd - half, y_supply - strap / 2,
+                          pad_ma.center().x + half, y_supply + strap / 2))
+
 # ---------------------------------------------------------------- latch tracks
-track([pad_mpl, strips(mpr)[0], pad_mnl, strips(mnr)[1], strips(mar, True)[1]], "QB", True)
+track([pad_mpl, strips(mpr)[0], pad_mnl, strips(mnr)[1], strips(mar, True)[1], pad_mwb], "QB", True)
 track([strips(mpl)[1], pad_mpr, strips(mnl)[0], pad_mnr, strips(mal, True)[0], pad_mw], "Q", False)
 
-# ---------------------------------------------------------------- input line
-y_input = min(min(item.bottom for item in strips(mi)) - rules["M1_b"] - via_metal3.bbox("Metal1").height() / 2,
-              row_y - RAIL - rules["Mn_b"])
-x_input = mi.bbox("GatPoly").center().x
-input_stack = canvas.via("Metal1", "Metal3", x_input, y_input, net="IN")
-canvas.rect("Metal1", box(pad_mi.left, input_stack.bbox("Metal1").bottom, pad_mi.right, pad_mi.top), "IN")
-canvas.rect("Metal1", common.metal1_patch(pad_mi, input_stack.bbox("Metal1"), rules["M1_d"], "both"), "IN")
-metal_patch("Metal2", input_stack.bbox("Metal2"), True)
+# ---------------------------------------------------------------- stack tracks
+# The input switch closes a loop with the dump branch, so N1 returns under
+# that branch and N2 passes over the input switch to the unit source.
+track([stub(weight_joint, "N1"), strips(mi)[1]], "N1", False)
+track([stub(input_joint, "N2"), strips(units[0])[0]], "N2", True)
 
 
 # ==========================================================================
@@ -278,7 +367,7 @@ metal_patch("Metal2", input_stack.bbox("Metal2"), True)
 # ---------------------------------------------------------------- extent
 lines = [(row_y, "WL"), (y_input, "IN")]
 rails = [(x_vdd, "VDD"), (x_wbl, "WBL"), (x_vss, "VSS"), (x_wblb, "WBLB"),
-         (x_bl, "BL"), (x_vbn, "VBN"), (x_vssc, "VSSC")]
+         (x_bl, "BL"), (x_dump, "DUMP"), (x_vbn, "VBN"), (x_vssc, "VSSC")]
 top, bottom, right = -1e9, 1e9, 0.0
 for layer, rule in common.EDGE_RULES.items():
     extent = canvas.extent(layer)
