@@ -19,9 +19,14 @@ NAME = "cim_bias"
 # draws the devices A and B on one diffusion, joined where they share a
 # net, and ~ mirrors the piece. Every unit of a device is a finger of its
 # piece. Each divider device sits in a well of its own, tied to its source.
-# The logic stands at the left of the two lowest rows, the loop node's
-# devices at the right under CX and CH, and each PB mirror's switch beside
-# it, but for MNFS: its gate SB keeps out of PB's channel in the second row.
+# The logic stands at the left of the two lowest rows and each PB mirror's
+# switch beside it, but for MNFS: its gate WKEB keeps out of PB's channel
+# in the second row. The copy string ends the fifth row so that the loop
+# node's devices stay near CX's trunk; with the string ahead of them, X
+# ran 27 um beside VBN and coupled 8.8 fF to it in the extracted cell. The
+# replica's two strings share R in the middle of the sixth row, and the
+# dump regulator's loads lead the seventh row under its amplifier,
+# follower and clamps in the top row, which keeps DG short.
 ROWS = (
     ("nmos", "MLI1+MLI3 MLN1+MLN2+MLH2+MLH1 MLW2+MLW6+MLW5+MLH5 MLW1 MLWC MLE1+MLE2+MLE5 MLD1+MLD3 MLD5 "
              "~MCS2 MBD ~MBS2 MNB MNBC MNSC MVFS"),
@@ -29,8 +34,10 @@ ROWS = (
              "MDS MKD MCS1 MCS3 MBS1+MBS3 MNFS MDV5 MDV4 MDV3 MDV2 MDV1 MDV0"),
     ("nmos", "MVF MVCD MVB1+MVB2 MVB3 MRSW MNS MNCC MNC MCD"),
     ("pmos", "MMVC MVCS MMNC MNCW MMNS MNSW MMNF+MPB MPBS MMBB+MMCB MMNB MNBW MXP+MHS MIP MRR"),
-    ("nmos", "MCP1+MCP2 MRS MNSS MSK+MKS MVC ~MF+MK MC MR1+MR2 MRP MIS"),
-    ("pmos", "MRF1+MRF2+MRF3+MRF4"),
+    ("nmos", "MRS MNSS MSK+MKS MVC ~MF+MK MC MRP MIS MCP1+MCP2+MCP3+MCP4"),
+    ("nmos", "MRA4+MRA3+MRA2+MRA1+MRB1+MRB2+MRB3+MRB4"),
+    ("pmos", "MDL1+MDL2 MRF1+MRF2+MRF3+MRF4"),
+    ("nmos", "MDT ~MDA1+MDA2 MDGC+MDC MDF MDK"),
 )
 
 # Capacitors from the left, top plates toward the cell's top. The last and
@@ -48,8 +55,9 @@ AGGRESSORS = ("MLI3.d MLN1.d MLH1.d MLH5.d MLW1.d MLW5.d MLE1.d MLE5.d MLD3.d ML
               "MDS.d MBS1.d MCS1.d", "PD SAMPLE")
 
 # The loop node of the VBN driver, the held node, the cascode gate, the
-# filtered node and the outputs.
-SENSITIVE = ("MC.d CH.top CVC.top CRF.top", "VBN NB NC PB VREF")
+# filtered node, the dump follower's gate and the outputs. DUMP is among
+# them, as its trunk runs the cell's height past the switched drains.
+SENSITIVE = ("MC.d CH.top CVC.top CRF.top MDF.g", "VBN NB NC PB VREF DUMP")
 
 # ---------------------------------------------------------------- drawing
 FINGER_MAX = 1.00           # widest finger; wider units are split
