@@ -73,10 +73,13 @@ meas tran iblp_f avg ibl from=13260.0n to=13500.0n
 let dev16 = abs(ibl - ibl_f) / 1.6e-5 * 100
 let dev8 = abs(ibl - ibl8_f) / 1.6e-5 * 100
 let devp = abs(ibl - iblp_f) / 1.6e-5 * 100
-let dump_error = abs(v(DUMP) - v(VBL)) * 1000
-meas tran dump_empty max dump_error from=7700.0n to=7950.0n
-meas tran dump_full max dump_error from=9260.0n to=9500.0n
-meas tran dump_half max dump_error from=11260.0n to=11500.0n
+let dump_gap = (v(DUMP) - v(VBL)) * 1000
+let dump_error = abs(dump_gap)
+meas tran dump_code0 max dump_error from=7700.0n to=7950.0n
+meas tran gap_code0 avg dump_gap from=7700.0n to=7950.0n
+meas tran dump_code16 max dump_error from=9260.0n to=9500.0n
+meas tran gap_code16 avg dump_gap from=9260.0n to=9500.0n
+meas tran dump_code8 max dump_error from=11260.0n to=11500.0n
 meas tran dump_pattern max dump_error from=13260.0n to=13500.0n
 meas tran step_pattern max devp from=12150.0n to=12300.0n
 meas tran step_rise max dev16 from=8150.0n to=8300.0n
@@ -115,8 +118,12 @@ let step_pattern_pct = step_pattern
 echo "step_pattern_pct = $&step_pattern_pct"
 let pattern_ua = iblp_f * 1e6
 echo "pattern_ua = $&pattern_ua"
-let dump_mv = max(max(dump_empty, dump_full), max(dump_half, dump_pattern))
+let dump_mv = max(max(dump_code0, dump_code16), max(dump_code8, dump_pattern))
 echo "dump_mv = $&dump_mv"
+let gap_code0_mv = gap_code0
+echo "gap_code0_mv = $&gap_code0_mv"
+let gap_code16_mv = gap_code16
+echo "gap_code16_mv = $&gap_code16_mv"
 let vbn_step_pct = max(max(step_rise, step_fall), step_pattern)
 echo "vbn_step_pct = $&vbn_step_pct"
 let wake_ns = wake_ns
@@ -226,7 +233,7 @@ XMRB1 net32 VBN net36 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMRB2 net36 VBN net37 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMRB3 net37 VBN net38 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMRB4 net38 VBN VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XCX net57 VSS cap_cmim w=7.24e-06 l=7.24e-06 m=1
+XCX net57 VSS cap_cmim w=1.82e-05 l=1.82e-05 m=1
 XCH net58 VSS cap_cmim w=2.576e-05 l=2.576e-05 m=1
 XMHS net58 net14 net57 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMDS net11 net56 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
@@ -240,7 +247,7 @@ XMCP1 net30 VBN net4 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMCP2 net4 VBN net5 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMCP3 net5 VBN net6 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMCP4 net6 VBN VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XMPB net30 net30 VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=1
+XMPB net30 net30 VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=2
 XMPBS PB PD net30 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMMNS net25 PB VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=1
 XMNSW net24 PD net25 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
@@ -284,13 +291,14 @@ XMRF4 net41 PD net22 VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
 XCRF net22 VSS cap_cmim w=1.82e-05 l=1.82e-05 m=1
 XMRSW VREF net31 net42 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMRS net42 net22 VSS VSS sg13_lv_nmos w=0.25u l=8u ng=1 m=1
-XMDA1 net8 DUMP net12 VSS sg13_lv_nmos w=4u l=2u ng=1 m=1
-XMDA2 net10 VBL net12 VSS sg13_lv_nmos w=4u l=2u ng=1 m=1
-XMDL1 net8 net10 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 m=1
-XMDL2 net10 net10 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 m=1
+XMDA1 net8 DUMP net12 VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
+XMDA2 net10 VBL net12 VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
+XMDL1 net8 net10 VDD VDD sg13_lv_pmos w=2u l=8u ng=1 m=1
+XMDL2 net10 net10 VDD VDD sg13_lv_pmos w=2u l=8u ng=1 m=1
 XMDT net12 NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=2
 XMDF VDDC net8 DUMP VSS sg13_lv_nmos w=10u l=0.13u ng=1 m=1
 XMDK DUMP NB VSSC VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
+XMDMC net10 net31 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMDGC net8 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMDC DUMP PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends

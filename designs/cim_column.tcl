@@ -95,7 +95,7 @@ set design(pair_crossings)       {{ss -40 1.14} {ff 125 1.14}}
 # the cascode gate's capacitor and the filter of VREF's sink, in F. The
 # sections drive VBN while SAMPLE is high, one unit current each; the boosts
 # feed NB and NC in bias units through the first track after power-down.
-set design(bias_loop_cap)        80e-15
+set design(bias_loop_cap)        0.5e-12
 set design(bias_hold_cap)        1e-12
 set design(bias_cascode_cap)     0.5e-12
 set design(bias_filter_cap)      0.5e-12

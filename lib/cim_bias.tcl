@@ -87,7 +87,7 @@ namespace eval cim_bias {
         MCP2  unit          nmos CP1   VBN    CP2   VSS
         MCP3  unit          nmos CP2   VBN    CP3   VSS
         MCP4  unit          nmos CP3   VBN    VSS   VSS
-        MPB   bias_p        pmos PBD   PBD    VDD   VDD
+        MPB   bias_p2       pmos PBD   PBD    VDD   VDD
         MPBS  switch_p      pmos PB    PD     PBD   VDD
         MMNS  bias_p        pmos NSF   PB     VDD   VDD
         MNSW  feed_switch   pmos NS    PD     NSF   VDD
@@ -138,6 +138,7 @@ namespace eval cim_bias {
         MDT   dump_tail     nmos DT    NB     VSS   VSS
         MDF   dump_follower nmos VDDC  DG     DUMP  VSS
         MDK   bias_n        nmos DUMP  NB     VSSC  VSS
+        MDMC  preset_p      pmos DM    PDB    VDD   VDD
         MDGC  clamp_n       nmos DG    PD     VSS   VSS
         MDC   clamp_n       nmos DUMP  PD     VSS   VSS
     }
@@ -171,6 +172,7 @@ namespace eval cim_bias {
         keeper_sink   {w 2    l 0.3  ng 1 m 1}
         sink_diode    {w 0.5  l 0.3  ng 1 m 1}
         bias_p        {w 1    l 2    ng 1 m 1}
+        bias_p2       {w 1    l 2    ng 1 m 2}
         bias_p4       {w 1    l 2    ng 1 m 4}
         bias_half     {w 0.5  l 2    ng 1 m 1}
         bias_n        {w 1    l 4    ng 1 m 1}
@@ -185,8 +187,8 @@ namespace eval cim_bias {
         cboost_switch {w 1    l 0.13 ng 1 m 1}
         cascode_copy  {w 0.15 l 1.2  ng 1 m 1}
         filter        {w 0.15 l 10   ng 1 m 1}
-        dump_pair     {w 4    l 2    ng 1 m 1}
-        dump_load     {w 2    l 4    ng 1 m 1}
+        dump_pair     {w 4    l 4    ng 1 m 1}
+        dump_load     {w 2    l 8    ng 1 m 1}
         dump_tail     {w 1    l 4    ng 1 m 2}
         dump_follower {w 10   l 0.13 ng 1 m 1}
     }
@@ -267,6 +269,29 @@ proc cim_bias::study_deck {design sizes condition replica} {
         "xr1 RD G RM 0 sg13_lv_nmos $usize" "xr2 RM G 0 0 sg13_lv_nmos $usize"
     lappend prints "let value = @n.xr1.nsg13_lv_nmos\[cgg\] + @n.xr2.nsg13_lv_nmos\[cgg\]" \
         "echo \"@fig cunit \$&value\""
+
+    # The dump regulator's half circuit: a pair device on VBL over its load
+    # diode at half the tail, and the follower at both ends of its current,
+    # drain on its gate and source at VBL
+    set half [expr {[dict get $sizes dump_tail m] * $unit / 2.0}]
+    set standing [expr {[dict get $sizes bias_n m] * $unit}]
+    set full [expr {[dict get $design codes] * $iref + $standing}]
+    lappend lines "vdv DV 0 $vbl" "ida DS 0 $half" \
+        "xda DM DV DS 0 sg13_lv_nmos [size_text [dict get $sizes dump_pair]]" \
+        "xdl DM DM VDD VDD sg13_lv_pmos [size_text [dict get $sizes dump_load]]"
+    foreach {tag current} [list code16 $standing code0 $full] {
+        lappend lines "if$tag VDD F$tag $current" \
+            "xf$tag F$tag F$tag DV 0 sg13_lv_nmos [size_text [dict get $sizes dump_follower]]"
+        lappend prints "let value = v(F$tag)" "echo \"@fig gate.$tag \$&value\""
+    }
+    foreach {name expression} {
+        vdm   v(DM)
+        gma   @n.xda.nsg13_lv_nmos[gm]
+        gdsa  @n.xda.nsg13_lv_nmos[gds]
+        gdsl  @n.xdl.nsg13_lv_pmos[gds]
+    } {
+        lappend prints "let value = $expression" "echo \"@fig $name \$&value\""
+    }
     set control [concat .control op $prints .endc]
     return [join [concat $lines $control .end] \n]
 }
@@ -345,10 +370,22 @@ proc cim_bias::size {design unit} {
             vbl [dict get $row vbl.[string map {. p} [dict get $chosen vbl_diode]]] \
             vbn [dict get $row vbn] gm $gm line $line \
             loop_tau [expr {$loop / $gm}] line_tau [expr {$line / $gsec}] \
-            diode_tau [expr {$line / $gm}]]
+            diode_tau [expr {$line / $gm}] \
+            gap_code0 [dump_gap $row code0] gap_code16 [dump_gap $row code16]]
     }
     return [dict create sizes $sizes rows $rows chosen $chosen predictions $predictions \
         currents [currents $design]]
+}
+
+# The dump line's level less VBL, and so the gap between a unit's drain on
+# the dump path and on the bitline path, whose drops are equal device for
+# device: the systematic offset of the regulator's pair. The load and pair
+# devices on the output side stand at the follower's gate, those on the
+# diode side at the diode's level. At code 0 every unit is dumped, at code
+# 16 the follower carries the standing sink alone.
+proc cim_bias::dump_gap {row state} {
+    set conductance [expr {[dict get $row gdsa] + [dict get $row gdsl]}]
+    return [expr {$conductance * ([dict get $row vdm] - [dict get $row gate.$state]) / [dict get $row gma]}]
 }
 
 # The cell's own supply current in each phase, from the unit and bias
@@ -359,8 +396,8 @@ proc cim_bias::currents {design} {
     set unit [dict get $design pair_bias_unit]
     set sections [dict get $design bias_sections]
 
-    # PB copy, keeper sink, NS, NB and NC feeds, VC feed and VBL follower, VREF, dump amplifier
-    set always [expr {$unit + 4 * $unit + 3 * $unit + 0.5 * $unit + 0.5 * $unit + $unit + 2 * $unit}]
+    # PB copy at two units, keeper sink, NS, NB and NC feeds, VC feed and VBL follower, VREF, dump amplifier
+    set always [expr {2 * $unit + 4 * $unit + 3 * $unit + 0.5 * $unit + 0.5 * $unit + $unit + 2 * $unit}]
     set wake [expr {$always + $sections * $iref + 4 * $unit \
         + ([dict get $design bias_boost] + [dict get $design bias_cascode_boost]) * $unit}]
     return [dict create hold $always track $always wake $wake iref $iref]
@@ -399,6 +436,16 @@ proc cim_bias::report {design result} {
     }
     lappend lines "" "loop_ns: the loop capacitor over the replica's gm; line_ns: the line over the gm of the"
     lappend lines "sections and the keeper; diode_ns: the line over the replica's gm, the plain diode of design review R10."
+    lappend lines "" "Dump line less VBL, the gap between a unit's drain in its two states, in mV"
+    lappend lines [format "%-16s %8s %10s %10s %8s %8s %9s %9s" point VDM_V gate0_V gate16_V gm_uA/V gds_nA/V code_0 code_16]
+    foreach row [dict get $result rows] p [dict get $result predictions] {
+        lappend lines [format "%-16s %8.3f %10.3f %10.3f %8.2f %8.1f %9.2f %9.2f" [si_pair::label [dict get $p condition]] \
+            [dict get $row vdm] [dict get $row gate.code0] [dict get $row gate.code16] [expr {1e6 * [dict get $row gma]}] \
+            [expr {1e9 * ([dict get $row gdsa] + [dict get $row gdsl])}] \
+            [expr {1e3 * [dict get $p gap_code0]}] [expr {1e3 * [dict get $p gap_code16]}]]
+    }
+    lappend lines "" "The gap is the pair's offset (gds of the pair and load times the step between the follower's"
+    lappend lines "gate and the load diode, over the pair's gm); the two paths' drops are equal device for device."
     set c [dict get $result currents]
     lappend lines "" [format "Predicted supply current, IREF apart: hold %.2f uA, track %.2f uA, first track after wake %.2f uA" \
         [expr {1e6 * [dict get $c hold]}] [expr {1e6 * [dict get $c track]}] [expr {1e6 * [dict get $c wake]}]]
@@ -493,6 +540,7 @@ namespace eval cim_bias {
         MRSW { 1640   40 0 0}  MRF1 { 1800 -440 0 0}  MRF2 { 1960 -440 0 0}  MRF3 { 2120 -440 0 0}  MRF4 { 2280 -440 0 0}
         CRF  { 2280 -200 0 0}
         MDL2 { 2560 -600 0 1}  MDL1 { 2720 -600 0 0}  MDA2 { 2560 -280 0 1}  MDA1 { 2720 -280 0 0}
+        MDMC { 2400 -600 0 0}
         MDT  { 2640  -40 0 0}  MDGC { 2880 -120 0 0}  MDF  { 3040 -440 0 0}  MDK  { 3040  200 0 0}
         MDC  { 3200  200 0 0}
     }
@@ -684,10 +732,12 @@ proc cim_bias::measures {design schedule} {
     # Steps: the largest deviation from half the track time after each step on
     lappend lines "let dev16 = abs(ibl - ibl_f) / $full * 100" "let dev8 = abs(ibl - ibl8_f) / $full * 100" \
         "let devp = abs(ibl - iblp_f) / $full * 100" \
-        "let dump_error = abs(v(DUMP) - v(VBL)) * 1000" \
-        [format "meas tran dump_empty max dump_error from=%.1fn to=%.1fn" [expr {$rise - 300}] [expr {$rise - 50}]] \
-        [format "meas tran dump_full max dump_error from=%.1fn to=%.1fn" [lindex $settle 0] [lindex $settle 1]] \
-        [format "meas tran dump_half max dump_error from=%.1fn to=%.1fn" \
+        "let dump_gap = (v(DUMP) - v(VBL)) * 1000" "let dump_error = abs(dump_gap)" \
+        [format "meas tran dump_code0 max dump_error from=%.1fn to=%.1fn" [expr {$rise - 300}] [expr {$rise - 50}]] \
+        [format "meas tran gap_code0 avg dump_gap from=%.1fn to=%.1fn" [expr {$rise - 300}] [expr {$rise - 50}]] \
+        [format "meas tran dump_code16 max dump_error from=%.1fn to=%.1fn" [lindex $settle 0] [lindex $settle 1]] \
+        [format "meas tran gap_code16 avg dump_gap from=%.1fn to=%.1fn" [lindex $settle 0] [lindex $settle 1]] \
+        [format "meas tran dump_code8 max dump_error from=%.1fn to=%.1fn" \
             [expr {$fall + $long - 0.8 * $track}] [expr {$fall + $long}]] \
         [format "meas tran dump_pattern max dump_error from=%.1fn to=%.1fn" \
             [expr {$pattern + $long - 0.8 * $track}] [expr {$pattern + $long}]] \
@@ -716,7 +766,9 @@ proc cim_bias::measures {design schedule} {
             step_fall_pct    step_fall \
             step_pattern_pct step_pattern \
             pattern_ua       "iblp_f * 1e6" \
-            dump_mv          "max(max(dump_empty, dump_full), max(dump_half, dump_pattern))" \
+            dump_mv          "max(max(dump_code0, dump_code16), max(dump_code8, dump_pattern))" \
+            gap_code0_mv     gap_code0 \
+            gap_code16_mv    gap_code16 \
             vbn_step_pct     "max(max(step_rise, step_fall), step_pattern)" \
             wake_ns          wake_ns \
             wake_bitline_ns  wake_bitline_ns \
@@ -776,7 +828,8 @@ proc cim_bias::full_scale_bench {sizes design} {
     # The default solver, as KLU failed to step some mismatch samples over the write.
     set measures [list ".param vdd=[dict get $design vdd]" ".option method=gear reltol=1e-4 rshunt=1e12" \
         ".control" [format "tran 0.1n %.1fn 0 5n" $end] \
-        [format "meas tran ibl_f avg i(vvssc) from=%.1fn to=%.1fn" [expr {$end - 300}] $end] \
+        "let ibl = i(vvssc) + i(vvddc)" \
+        [format "meas tran ibl_f avg ibl from=%.1fn to=%.1fn" [expr {$end - 300}] $end] \
         "let full_scale_pct = abs(ibl_f / $codes - $iref) / $iref * 100" \
         "echo \"full_scale_pct = \$&full_scale_pct\"" ".endc"]
     set models ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ"

@@ -17,7 +17,8 @@ namespace eval ::cells::test {
 # Sizes of the one-bit cell with a unit source of the given segment count
 proc ::cells::test::sizes {segments} {
     set sizes [dict create]
-    foreach role {pullup pulldown access weight input} width {0.15 0.3 0.3 0.3 0.3} {
+    foreach role {pullup pulldown access weight input dump always input_bar inverter_p inverter_n} \
+            width {0.15 0.3 0.3 0.3 0.3 0.3 0.3 0.3 0.15 0.3} {
         dict set sizes cim_bitcell $role [dict create w $width l 0.13]
     }
     dict set sizes cim_bitcell unit [dict create w 0.75 l 8 segments $segments]
@@ -40,7 +41,7 @@ namespace eval ::cells::test {
         set sizes [cells::read_sizes [file join $cases good.tcl]]
         list [dict keys [dict get $sizes cim_bitcell]] \
             [dict get $sizes cim_bitcell pullup] [dict get $sizes cim_bitcell unit]
-    } -result {{pullup pulldown access weight input unit ntap ptap} {w 0.15 l 0.13} {w 0.75 l 8 segments 2}}
+    } -result {{pullup pulldown access weight input dump always input_bar inverter_p inverter_n unit ntap ptap} {w 0.15 l 0.13} {w 0.75 l 8 segments 2}}
 
     test cells-1.2 {a missing sizes file fails} -body {
         cells::read_sizes [file join $cases absent.tcl]
@@ -66,20 +67,35 @@ namespace eval ::cells::test {
 # ---------------------------------------------------------------- bitcell
 
 namespace eval ::cells::test {
-    test cells-2.1 {a unit source of 2 segments gives 10 devices and 2 taps} -body {
+    test cells-2.1 {a unit source of 2 segments gives 15 devices and 2 taps} -body {
         lmap instance [dict get [cells::bitcell [sizes 2]] instances] {dict get $instance name}
-    } -result {MPL MPR MNL MNR MAL MAR MW MI MU1 MU2 RNT RPT}
+    } -result {MPL MPR MNL MNR MAL MAR MW MI MWB MIB MA MPI MNI MU1 MU2 RNT RPT}
 
-    test cells-2.2 {the compute stack runs BL-N1-N2-MU_1-VSSC} -body {
-        lrange [wiring [cells::bitcell [sizes 2]]] 6 9
+    test cells-2.2 {the bitline path runs BL-N1-N2-MU_1-VSSC} -body {
+        lmap index {6 7 13 14} {lindex [wiring [cells::bitcell [sizes 2]]] $index}
     } -result [list \
         [list MW  {D BL G Q S N1 B SUB}] \
         [list MI  {D N1 G IN S N2 B SUB}] \
         [list MU1 {D N2 G VBN S MU_1 B SUB}] \
         [list MU2 {D MU_1 G VBN S VSSC B SUB}]]
 
+    test cells-2.9 {a cell of weight 0 or with IN low steers to DUMP through two switches} -body {
+        lrange [wiring [cells::bitcell [sizes 2]]] 8 12
+    } -result [list \
+        [list MWB {D DUMP G QB S N1 B SUB}] \
+        [list MIB {D N3 G INB S N2 B SUB}] \
+        [list MA  {D DUMP G VDD S N3 B SUB}] \
+        [list MPI {D INB G IN S VDD B WELL}] \
+        [list MNI {D INB G IN S VSS B SUB}]]
+
+    test cells-2.10 {the dump switch takes the size of its own role} -body {
+        set sizes [sizes 2]
+        dict set sizes cim_bitcell dump w 0.5
+        dict get [lindex [dict get [cells::bitcell $sizes] instances] 8] props
+    } -result {w 0.5u l 0.13u ng 1 m 1 model sg13_lv_nmos}
+
     test cells-2.3 {a unit source of one device keeps its plain name} -body {
-        lrange [wiring [cells::bitcell [sizes 1]]] 8 8
+        lrange [wiring [cells::bitcell [sizes 1]]] 13 13
     } -result {{MU {D N2 G VBN S VSSC B SUB}}}
 
     test cells-2.4 {the latch is cross-coupled and written through its access devices} -body {
@@ -93,7 +109,7 @@ namespace eval ::cells::test {
         [list MAR {D WBLB G WL S QB B SUB}]]
 
     test cells-2.5 {each unit segment has the unit size} -body {
-        lmap instance [lrange [dict get [cells::bitcell [sizes 2]] instances] 8 9] {
+        lmap instance [lrange [dict get [cells::bitcell [sizes 2]] instances] 13 14] {
             dict get $instance props
         }
     } -result {{w 0.75u l 8u ng 1 m 1 model sg13_lv_nmos} {w 0.75u l 8u ng 1 m 1 model sg13_lv_nmos}}
@@ -103,7 +119,7 @@ namespace eval ::cells::test {
     } -result 1
 
     test cells-2.8 {the taps tie the well to VDD and the substrate to VSS, sized in metres} -body {
-        lmap instance [lrange [dict get [cells::bitcell [sizes 2]] instances] 10 11] {
+        lmap instance [lrange [dict get [cells::bitcell [sizes 2]] instances] 15 16] {
             list [dict get $instance pins] [dict get $instance props]
         }
     } -result {{{P VDD M WELL} {w 1e-06 l 1e-06 model ntap1}} {{P VSS M SUB} {w 7.8e-07 l 7.8e-07 model ptap1}}}

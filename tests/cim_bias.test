@@ -46,7 +46,9 @@ proc ::cim_bias::test::steps {start edges} {
 
 # The plant of a deck: every waveform that the measures read, each a start
 # level and edges, with the values of a cell that meets its rows unless a
-# case changes them. I_BL carries 16 uA, and 8 uA from the 16-to-8 step on.
+# case changes them. The units on BL carry 16 uA, and 8 uA from the 16-to-8
+# step on; those on DUMP carry the rest of 16 uA, fed from VDDC. A leak
+# runs from DUMP into BL.
 proc ::cim_bias::test::plant {changes} {
     variable full
     variable fall
@@ -55,6 +57,8 @@ proc ::cim_bias::test::plant {changes} {
     variable t0
     set plant [dict create \
         ibl    [list $full [list $fall [expr {$full / 2}]]] \
+        idump  [list 0 [list $fall [expr {$full / 2}]]] \
+        leak   {0 {}} \
         ij     {8e-6 {}} \
         isink  {4e-6 {}} \
         itail  {2e-6 {}} \
@@ -73,9 +77,11 @@ proc ::cim_bias::test::deck {plant {omit {}}} {
     variable design
     variable schedule
     set lines [list "cim bias measures on planted currents" "vvssc VSSC 0 0" "vj JD 0 0.6" "vsinks KD 0 0.6" \
-        "vtail TD 0 0.6" "vvddb VDDB 0 1.2" "virefm IREFS IREF 0" "rref IREF 0 1k"]
+        "vtail TD 0 0.6" "vvddb VDDB 0 1.2" "virefm IREFS IREF 0" "rref IREF 0 1k" \
+        "vbitline BL 0 0.5" "vvddc VDDC 0 1.2" "vfollow VDDC DUMP 0.7"]
     foreach {name line} [list \
-            ibl    "ibl 0 VSSC" ij "ij JD 0" isink "isink KD 0" itail "itail 0 TD" \
+            ibl    "ibl BL VSSC" idump "idump DUMP VSSC" leak "ileak DUMP BL" \
+            ij "ij JD 0" isink "isink KD 0" itail "itail 0 TD" \
             supply "isupply VDDB 0" iref "iref 0 IREFS"] {
         lassign [dict get $plant $name] start edges
         lappend lines "$line [steps $start $edges]"
@@ -218,12 +224,69 @@ namespace eval ::cim_bias::test {
     } -result 1
 }
 
+# ---------------------------------------------------------------- dump line
+
+namespace eval ::cim_bias::test {
+    test cim_bias-5.1 {I_BL is the VSSC current less the VDDC current, whatever the dump line carries} -body {
+        set figures [bench dumped [plant {}]]
+        list [within [dict get $figures full_scale_pct] 0 0.01] [within [dict get $figures pattern_ua] 8 0.01]
+    } -result {1 1}
+
+    test cim_bias-5.2 {a leak of 0.4 uA from DUMP into BL lowers I_BL by 0.4 uA and breaks full scale} -body {
+        set figures [bench leak [plant [list leak {0.4e-6 {}}]]]
+        list [within [dict get $figures full_scale_pct] 2.5 0.01] [expr {[dict get $figures full_scale_pct] > 2}]
+    } -result {1 1}
+}
+
+# ---------------------------------------------------------------- full-scale bench
+
+# The full-scale bench's own lines on 16 units' worth on BL less a planted
+# shortfall, with the standing sink of the dump line fed from VDDC
+proc ::cim_bias::test::full_scale {name bitline} {
+    variable design
+    set bench [cim_bias::full_scale_bench {} $design]
+    set measures [lindex [lsearch -inline -index 0 [dict get $bench code] measures] 1]
+    set measures [regsub {tran \S+ \S+ 0 \S+} $measures "tran 1n 3000n 0 5n"]
+    set text [join [list "full-scale measures on planted currents" "vvssc VSSC 0 0" "vbitline BL 0 0.5" \
+        "vvddc VDDC 0 1.2" "vfollow VDDC DUMP 0.7" "ibl BL VSSC $bitline" "idump DUMP VSSC 0.25u" \
+        [string map [list ".endc" "echo \"@fig finished 1\"\n.endc"] $measures] .end] \n]
+    ngspice::run cim_bias-$name $text
+    set channel [open [file join $::ngspice::runs cim_bias-$name run.log]]
+    set log [read $channel]
+    close $channel
+    if {![regexp -line {^full_scale_pct = (\S+)\s*$} $log -> value]} {
+        error "the full-scale run $name printed no full_scale_pct"
+    }
+    return $value
+}
+
+namespace eval ::cim_bias::test {
+    test cim_bias-6.1 {the full-scale bench leaves the standing sink of the dump line out of I_BL} -body {
+        within [full_scale fs_exact 16u] 0 0.005
+    } -result 1
+
+    test cim_bias-6.2 {16.33 uA on BL prints 2.06% and fails the full-scale limit} -body {
+        set value [full_scale fs_high 16.33u]
+        list [within $value 2.0625 0.005] [expr {$value > 2}]
+    } -result {1 1}
+
+    test cim_bias-6.3 {15.7 uA on BL prints 1.875% and meets it} -body {
+        set value [full_scale fs_low 15.7u]
+        list [within $value 1.875 0.005] [expr {$value <= 2}]
+    } -result {1 1}
+}
+
 # ---------------------------------------------------------------- broken input
 
 namespace eval ::cim_bias::test {
     test cim_bias-4.1 {a deck without J's source fails} -body {
         bench missing [plant {}] "vj *"
     } -returnCodes error -match glob -result {*}
+
+    test cim_bias-4.3 {a deck whose dump line is fed from VDD, with no VDDC source, fails} -body {
+        set text [string map {"vfollow VDDC DUMP" "vfollow VDDB DUMP"} [deck [plant {}] "vvddc *"]]
+        ngspice::run cim_bias-no_vddc $text
+    } -returnCodes error -match glob -result {*reported an error*}
 
     test cim_bias-4.2 {a deck whose run stops before the steps fails} -body {
         set text [deck [plant {}]]

@@ -33,13 +33,21 @@ proc ::cim_bias::diode::unit {} {
     return [cim_bias::size_text [dict get $sizes unit]]
 }
 
-# The plain diode of design review R10: IREF into a unit source whose gate
-# and drain are VBN. The driver's loop, sections, keeper, their sinks and
-# the capacitors are left out; VBN's clamp, the copy and the bias lines stay.
+# The plain diode of design review R10: IREF into the replica's two strings
+# with gate and drain on VBN. The driver's loop, sections, keeper, their
+# sinks and the capacitors are left out; VBN's clamp, the copy and the bias
+# lines stay.
 proc ::cim_bias::diode::plain {} {
     set unit [unit]
     return [dict create MC [list {VMCS X VBN 0}] MXP {} MF {} MK {} MSK {} MKS {} CX {} CH {} MHS {} \
-        MR1 [list "XMR1 VBN VBN R1 VSS sg13_lv_nmos $unit"]]
+        MRA1 [list "XMRA1 VBN VBN RA1 VSS sg13_lv_nmos $unit"] \
+        MRB1 [list "XMRB1 VBN VBN RB1 VSS sg13_lv_nmos $unit"]]
+}
+
+# The dump line tied to VDDC in place of its follower, with the regulator's
+# pair, load and tail left out, as the first probe of design review R27 had it
+proc ::cim_bias::diode::tied {} {
+    return [dict create MDF [list {VDUMPTIE VDDC DUMP 0}] MDA1 {} MDA2 {} MDL1 {} MDL2 {} MDT {} MDGC {} MDC {}]
 }
 
 # Figures printed as 'NAME = VALUE' by a deck run through ngspice
@@ -92,8 +100,15 @@ namespace eval ::cim_bias::diode {
     variable bench [run plain [cim_bias::bench_deck $sizes $design $typical $stack [plain] {{echo "@fig finished 1"}}]]
     variable wake  [run plain_wake [long_wake [cim_bias::bench_deck $sizes $design $typical $stack [plain] [wake_lines]]]]
 
-    test cim_bias_diode-1.1 {with a plain diode on VBN, 16 inputs rising kick I_BL by more than 10% after half the track} -body {
-        expr {[dict get $bench step_rise_pct] > 10}
+    variable dumped [run plain_tied [cim_bias::bench_deck $sizes $design $typical $stack [dict merge [plain] [tied]] \
+        {{echo "@fig finished 1"}}]]
+
+    test cim_bias_diode-1.1 {with a plain diode on VBN and DUMP tied to VDD, the steps leave I_BL over 0.1% off} -body {
+        expr {[dict get $dumped vbn_step_pct] > 0.1}
+    } -result 1
+
+    test cim_bias_diode-1.4 {with a plain diode on VBN, the regulated dump line leaves the steps closer than DUMP tied to VDD} -body {
+        expr {[dict get $bench vbn_step_pct] < [dict get $dumped vbn_step_pct]}
     } -result 1
 
     test cim_bias_diode-1.2 {with a plain diode on VBN, I_BL is not in its band at the end of the first track} -body {
@@ -182,6 +197,15 @@ namespace eval ::cim_bias::diode {
 
     test cim_bias_diode-2.6 {the loop's time constant agrees with C_X over the replica's gm within a factor of 2} -body {
         set r [ratio [expr {[dict get $loop loop_ns] * 1e-9}] [dict get $predicted loop_tau]]
+        expr {$r > 0.5 && $r < 2}
+    } -result 1
+}
+
+# ---------------------------------------------------------------- dump line
+
+namespace eval ::cim_bias::diode {
+    test cim_bias_diode-2.7 {the predicted gap of a unit's drain at code 0 agrees with the bench's DUMP less VBL within a factor of 2} -body {
+        set r [ratio [dict get $product gap_code0_mv] [expr {1e3 * [dict get $predicted gap_code0]}]]
         expr {$r > 0.5 && $r < 2}
     } -result 1
 }

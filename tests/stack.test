@@ -10,7 +10,7 @@ namespace eval ::stack::test {
     lappend ::auto_path [file join [file dirname $here] lib]
     package require trumirror::cells
 
-    variable vertical {BL VSSC VBN WBL WBLB VDD VSS}
+    variable vertical {BL DUMP VSSC VBN WBL WBLB VDD VSS}
 }
 
 # ---------------------------------------------------------------- helpers
@@ -60,7 +60,7 @@ namespace eval ::stack::test {
 
     test stack-2.3 {the vertical lines are shared by all rows} -body {
         lmap pin $vertical {lsort -unique [column $pin]}
-    } -result {BL VSSC VBN WBL WBLB VDD VSS}
+    } -result $vertical
 }
 
 # ---------------------------------------------------------------- ports

@@ -197,10 +197,13 @@ meas tran iblp_f avg ibl from=13260.0n to=13500.0n
 let dev16 = abs(ibl - ibl_f) / 1.6e-5 * 100
 let dev8 = abs(ibl - ibl8_f) / 1.6e-5 * 100
 let devp = abs(ibl - iblp_f) / 1.6e-5 * 100
-let dump_error = abs(v(DUMP) - v(VBL)) * 1000
-meas tran dump_empty max dump_error from=7700.0n to=7950.0n
-meas tran dump_full max dump_error from=9260.0n to=9500.0n
-meas tran dump_half max dump_error from=11260.0n to=11500.0n
+let dump_gap = (v(DUMP) - v(VBL)) * 1000
+let dump_error = abs(dump_gap)
+meas tran dump_code0 max dump_error from=7700.0n to=7950.0n
+meas tran gap_code0 avg dump_gap from=7700.0n to=7950.0n
+meas tran dump_code16 max dump_error from=9260.0n to=9500.0n
+meas tran gap_code16 avg dump_gap from=9260.0n to=9500.0n
+meas tran dump_code8 max dump_error from=11260.0n to=11500.0n
 meas tran dump_pattern max dump_error from=13260.0n to=13500.0n
 meas tran step_pattern max devp from=12150.0n to=12300.0n
 meas tran step_rise max dev16 from=8150.0n to=8300.0n
@@ -239,8 +242,12 @@ let step_pattern_pct = step_pattern
 echo \\"step_pattern_pct = $&step_pattern_pct\\"
 let pattern_ua = iblp_f * 1e6
 echo \\"pattern_ua = $&pattern_ua\\"
-let dump_mv = max(max(dump_empty, dump_full), max(dump_half, dump_pattern))
+let dump_mv = max(max(dump_code0, dump_code16), max(dump_code8, dump_pattern))
 echo \\"dump_mv = $&dump_mv\\"
+let gap_code0_mv = gap_code0
+echo \\"gap_code0_mv = $&gap_code0_mv\\"
+let gap_code16_mv = gap_code16
+echo \\"gap_code16_mv = $&gap_code16_mv\\"
 let vbn_step_pct = max(max(step_rise, step_fall), step_pattern)
 echo \\"vbn_step_pct = $&vbn_step_pct\\"
 let wake_ns = wake_ns

@@ -172,7 +172,8 @@ C {devices/code_shown.sym} 1920 0 0 0 {name=measures only_toplevel=true value=".
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 tran 0.1n 3000.0n 0 5n
-meas tran ibl_f avg i(vvssc) from=2700.0n to=3000.0n
+let ibl = i(vvssc) + i(vvddc)
+meas tran ibl_f avg ibl from=2700.0n to=3000.0n
 let full_scale_pct = abs(ibl_f / 16 - 1e-6) / 1e-6 * 100
 echo \\"full_scale_pct = $&full_scale_pct\\"
 .endc"}

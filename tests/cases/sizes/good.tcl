@@ -12,6 +12,18 @@ dict set sizes cim_bitcell weight   l        0.13
 dict set sizes cim_bitcell input    w        0.3
 dict set sizes cim_bitcell input    l        0.13
 
+# dump path and the input's inverter
+dict set sizes cim_bitcell dump       w      0.3
+dict set sizes cim_bitcell dump       l      0.13
+dict set sizes cim_bitcell always     w      0.3
+dict set sizes cim_bitcell always     l      0.13
+dict set sizes cim_bitcell input_bar  w      0.3
+dict set sizes cim_bitcell input_bar  l      0.13
+dict set sizes cim_bitcell inverter_p w      0.15
+dict set sizes cim_bitcell inverter_p l      0.13
+dict set sizes cim_bitcell inverter_n w      0.3
+dict set sizes cim_bitcell inverter_n l      0.13
+
 # unit source
 dict set sizes cim_bitcell unit     w        0.75
 dict set sizes cim_bitcell unit     l        8
