@@ -81,7 +81,8 @@ namespace eval cim_bias {
         MSK   section_sink  nmos VBN   NSS    VSS   VSS
         MKD   switch_p      pmos DK    PD     VDD   VDD
         MK    keeper        nmos DK    X      VBN   VSS
-        MKS   keeper_sink   nmos VBN   NS     VSS   VSS
+        MKS1  unit          nmos VBN   VBN    KS    VSS
+        MKS2  unit          nmos KS    VBN    VSS   VSS
         MVC   clamp_n       nmos VBN   PD     VSS   VSS
         MCP1  unit          nmos PBD   VBN    CP1   VSS
         MCP2  unit          nmos CP1   VBN    CP2   VSS
@@ -89,10 +90,6 @@ namespace eval cim_bias {
         MCP4  unit          nmos CP3   VBN    VSS   VSS
         MPB   bias_p2       pmos PBD   PBD    VDD   VDD
         MPBS  switch_p      pmos PB    PD     PBD   VDD
-        MMNS  bias_p        pmos NSF   PB     VDD   VDD
-        MNSW  feed_switch   pmos NS    PD     NSF   VDD
-        MNS   sink_diode    nmos NS    NS     VSS   VSS
-        MNSC  clamp_n       nmos NS    PD     VSS   VSS
         MMNF  bias_p4       pmos NF    PB     VDD   VDD
         MNFS  switch_p      pmos NSS   WKEB   NF    VDD
         MNSS  section_diode nmos NSS   NSS    VSS   VSS
@@ -137,7 +134,7 @@ namespace eval cim_bias {
         MDL2  dump_load     pmos DM    DM     VDD   VDD
         MDT   dump_tail     nmos DT    NB     VSS   VSS
         MDF   dump_follower nmos VDDC  DG     DUMP  VSS
-        MDK   bias_n        nmos DUMP  NB     VSSC  VSS
+        MDK   dump_sink     nmos DUMP  NB     VSSC  VSS
         MDMC  preset_p      pmos DM    PDB    VDD   VDD
         MDGC  clamp_n       nmos DG    PD     VSS   VSS
         MDC   clamp_n       nmos DUMP  PD     VSS   VSS
@@ -169,8 +166,6 @@ namespace eval cim_bias {
         section_sink  {w 2    l 0.3  ng 1 m 1}
         section_diode {w 2    l 0.3  ng 1 m 1}
         keeper        {w 1    l 0.13 ng 1 m 1}
-        keeper_sink   {w 2    l 0.3  ng 1 m 1}
-        sink_diode    {w 0.5  l 0.3  ng 1 m 1}
         bias_p        {w 1    l 2    ng 1 m 1}
         bias_p2       {w 1    l 2    ng 1 m 2}
         bias_p4       {w 1    l 2    ng 1 m 4}
@@ -190,7 +185,8 @@ namespace eval cim_bias {
         dump_pair     {w 4    l 4    ng 1 m 1}
         dump_load     {w 2    l 8    ng 1 m 1}
         dump_tail     {w 1    l 4    ng 1 m 2}
-        dump_follower {w 10   l 0.13 ng 1 m 1}
+        dump_follower {w 20   l 0.13 ng 1 m 1}
+        dump_sink     {w 1    l 4    ng 1 m 4}
     }
 
     # Roles that work in their linear region, or as switches, by design
@@ -274,7 +270,7 @@ proc cim_bias::study_deck {design sizes condition replica} {
     # diode at half the tail, and the follower at both ends of its current,
     # drain on its gate and source at VBL
     set half [expr {[dict get $sizes dump_tail m] * $unit / 2.0}]
-    set standing [expr {[dict get $sizes bias_n m] * $unit}]
+    set standing [expr {[dict get $sizes dump_sink m] * $unit}]
     set full [expr {[dict get $design codes] * $iref + $standing}]
     lappend lines "vdv DV 0 $vbl" "ida DS 0 $half" \
         "xda DM DV DS 0 sg13_lv_nmos [size_text [dict get $sizes dump_pair]]" \
@@ -396,8 +392,9 @@ proc cim_bias::currents {design} {
     set unit [dict get $design pair_bias_unit]
     set sections [dict get $design bias_sections]
 
-    # PB copy at two units, keeper sink, NS, NB and NC feeds, VC feed and VBL follower, VREF, dump amplifier
-    set always [expr {2 * $unit + 4 * $unit + 3 * $unit + 0.5 * $unit + 0.5 * $unit + $unit + 2 * $unit}]
+    # PB copy at two units, keeper sink at one LSB, NB and NC feeds, VC feed and VBL follower, VREF,
+    # dump amplifier
+    set always [expr {2 * $unit + $iref + 2 * $unit + 0.5 * $unit + 0.5 * $unit + $unit + 2 * $unit}]
     set wake [expr {$always + $sections * $iref + 4 * $unit \
         + ([dict get $design bias_boost] + [dict get $design bias_cascode_boost]) * $unit}]
     return [dict create hold $always track $always wake $wake iref $iref]
@@ -522,10 +519,10 @@ namespace eval cim_bias {
         MRB1 {-1840  -80 0 0}  MRB2 {-1840   80 0 0}  MRB3 {-1840  240 0 0}  MRB4 {-1840  400 0 0}
         CX   {-1840 -280 0 0}  MHS  {-1700 -600 0 0}  CH   {-1700 -280 0 0}
         MDS  {-1480 -600 0 0}  MF   {-1480 -440 0 0}  MSK  {-1480  200 0 0}
-        MKD  {-1320 -600 0 0}  MK   {-1320 -440 0 0}  MKS  {-1320  200 0 0}  MVC  {-1160  200 0 0}
+        MKD  {-1320 -600 0 0}  MK   {-1320 -440 0 0}  MKS1 {-1320  200 0 0}  MKS2 {-1320  360 0 0}
+        MVC  {-1160  200 0 0}
         MPB  { -960 -600 0 0}  MPBS { -960 -440 0 0}
         MCP1 { -960  -80 0 0}  MCP2 { -960   80 0 0}  MCP3 { -960  240 0 0}  MCP4 { -960  400 0 0}
-        MMNS { -760 -600 0 0}  MNSW { -760 -440 0 0}  MNS  { -760  200 0 0}  MNSC { -600  200 0 0}
         MMNF { -440 -600 0 0}  MNFS { -440 -440 0 0}  MNSS { -440  200 0 0}
         MMNB { -280 -600 0 0}  MNBW { -280 -440 0 0}  MNB  { -280  200 0 0}  MNBC { -120  200 0 0}
         MMBB {   40 -600 0 0}  MBS1 {   40 -440 0 0}  MBS2 {   40 -120 0 0}  MBS3 {  200 -120 0 0}

@@ -83,7 +83,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -1480 -440 0 0 {name=MF w=1u l=0.13u ng=1 m=11 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} -1480 200 0 0 {name=MSK w=2u l=0.3u ng=1 m=11 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1320 -600 0 0 {name=MKD w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1320 -440 0 0 {name=MK w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1320 200 0 0 {name=MKS w=2u l=0.3u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1320 200 0 0 {name=MKS1 w=0.75u l=8u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1320 360 0 0 {name=MKS2 w=0.75u l=8u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1160 200 0 0 {name=MVC w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} -960 -80 0 0 {name=MCP1 w=0.75u l=8u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} -960 80 0 0 {name=MCP2 w=0.75u l=8u ng=1 m=1 model=sg13_lv_nmos}
@@ -91,10 +92,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -960 240 0 0 {name=MCP3 w=0.75u l=8u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} -960 400 0 0 {name=MCP4 w=0.75u l=8u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_pmos.sym} -960 -600 0 0 {name=MPB w=1u l=2u ng=1 m=2 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_pmos.sym} -960 -440 0 0 {name=MPBS w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos}
-C {sg13g2_pr/sg13_lv_pmos.sym} -760 -600 0 0 {name=MMNS w=1u l=2u ng=1 m=1 model=sg13_lv_pmos}
-C {sg13g2_pr/sg13_lv_pmos.sym} -760 -440 0 0 {name=MNSW w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos}
-C {sg13g2_pr/sg13_lv_nmos.sym} -760 200 0 0 {name=MNS w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 200 0 0 {name=MNSC w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_pmos.sym} -440 -600 0 0 {name=MMNF w=1u l=2u ng=1 m=4 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_pmos.sym} -440 -440 0 0 {name=MNFS w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} -440 200 0 0 {name=MNSS w=2u l=0.3u ng=1 m=1 model=sg13_lv_nmos}
@@ -138,8 +135,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -280 0 1 {name=MDA2 w=4u l=4u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -600 0 0 {name=MDL1 w=2u l=8u ng=1 m=1 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -600 0 1 {name=MDL2 w=2u l=8u ng=1 m=1 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -40 0 0 {name=MDT w=1u l=4u ng=1 m=2 model=sg13_lv_nmos}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 -440 0 0 {name=MDF w=10u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 200 0 0 {name=MDK w=1u l=4u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 -440 0 0 {name=MDF w=20u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 200 0 0 {name=MDK w=1u l=4u ng=1 m=4 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=MDMC w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -120 0 0 {name=MDGC w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 200 0 0 {name=MDC w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
@@ -232,6 +229,7 @@ N -3800 -670 -3800 -600 {lab=IREF}
 N -3800 -600 -3800 -510 {lab=IREF}
 N -2140 -670 -2140 -630 {lab=IREF}
 N -2140 -510 -2140 -470 {lab=IREF}
+N -1300 230 -1300 330 {lab=KS}
 N -2780 30 -2780 110 {lab=LE1}
 N -2940 -410 -2940 -330 {lab=LHM}
 N -3420 -410 -3420 -330 {lab=LNM}
@@ -286,25 +284,14 @@ N 1610 -270 1610 200 {lab=NCR}
 N 2280 -270 2280 -230 {lab=NCR}
 N 2300 -510 2300 -470 {lab=NCR}
 N -420 -570 -420 -470 {lab=NF}
-N -1360 160 -800 160 {lab=NS}
-N -800 160 -740 160 {lab=NS}
-N -740 160 -580 160 {lab=NS}
-N -1360 200 -1340 200 {lab=NS}
-N -800 200 -780 200 {lab=NS}
-N -1360 160 -1360 200 {lab=NS}
-N -800 160 -800 200 {lab=NS}
-N -740 -410 -740 160 {lab=NS}
-N -740 160 -740 170 {lab=NS}
-N -580 160 -580 170 {lab=NS}
-N -740 -570 -740 -470 {lab=NSF}
-N -1520 140 -480 140 {lab=NSS}
-N -480 140 -420 140 {lab=NSS}
+N -1520 160 -480 160 {lab=NSS}
+N -480 160 -420 160 {lab=NSS}
 N -1520 200 -1500 200 {lab=NSS}
 N -480 200 -460 200 {lab=NSS}
-N -1520 140 -1520 200 {lab=NSS}
-N -480 140 -480 200 {lab=NSS}
-N -420 -410 -420 140 {lab=NSS}
-N -420 140 -420 170 {lab=NSS}
+N -1520 160 -1520 200 {lab=NSS}
+N -480 160 -480 200 {lab=NSS}
+N -420 -410 -420 160 {lab=NSS}
+N -420 160 -420 170 {lab=NSS}
 N -2440 40 -2420 40 {lab=P1}
 N -2440 80 -2380 80 {lab=P1}
 N -2380 80 -2360 80 {lab=P1}
@@ -329,7 +316,6 @@ N -2440 -600 -2440 -560 {lab=P5}
 N -2380 -570 -2380 -560 {lab=P5}
 N -2380 -560 -2380 -470 {lab=P5}
 N -2360 -560 -2360 -440 {lab=P5}
-N -820 -600 -780 -600 {lab=PB}
 N -500 -600 -460 -600 {lab=PB}
 N -340 -600 -300 -600 {lab=PB}
 N -20 -600 20 -600 {lab=PB}
@@ -337,8 +323,7 @@ N 340 -600 380 -600 {lab=PB}
 N 660 -600 700 -600 {lab=PB}
 N 1020 -600 1060 -600 {lab=PB}
 N 3360 -400 3400 -400 {lab=PB}
-N -940 -370 -820 -370 {lab=PB}
-N -820 -370 -500 -370 {lab=PB}
+N -940 -370 -500 -370 {lab=PB}
 N -500 -370 -340 -370 {lab=PB}
 N -340 -370 -20 -370 {lab=PB}
 N -20 -370 340 -370 {lab=PB}
@@ -346,7 +331,6 @@ N 340 -370 660 -370 {lab=PB}
 N 660 -370 1020 -370 {lab=PB}
 N 1020 -370 3360 -370 {lab=PB}
 N -940 -410 -940 -370 {lab=PB}
-N -820 -600 -820 -370 {lab=PB}
 N -500 -600 -500 -370 {lab=PB}
 N -340 -600 -340 -370 {lab=PB}
 N -20 -600 -20 -370 {lab=PB}
@@ -372,9 +356,7 @@ N -2740 -690 -2260 -690 {lab=PD}
 N -2260 -690 -1420 -690 {lab=PD}
 N -1420 -690 -1260 -690 {lab=PD}
 N -1260 -690 -1060 -690 {lab=PD}
-N -1060 -690 -860 -690 {lab=PD}
-N -860 -690 -700 -690 {lab=PD}
-N -700 -690 -380 -690 {lab=PD}
+N -1060 -690 -380 -690 {lab=PD}
 N -380 -690 -220 -690 {lab=PD}
 N -220 -690 300 -690 {lab=PD}
 N 300 -690 460 -690 {lab=PD}
@@ -392,7 +374,6 @@ N -4000 -560 -3920 -560 {lab=PD}
 N -3700 -440 -3620 -440 {lab=PD}
 N -2260 -440 -2180 -440 {lab=PD}
 N -1060 -440 -980 -440 {lab=PD}
-N -860 -440 -780 -440 {lab=PD}
 N -380 -440 -300 -440 {lab=PD}
 N 300 -440 380 -440 {lab=PD}
 N 980 -440 1060 -440 {lab=PD}
@@ -405,7 +386,6 @@ N 2780 -120 2860 -120 {lab=PD}
 N -3220 0 -3140 0 {lab=PD}
 N -2900 140 -2820 140 {lab=PD}
 N -1260 200 -1180 200 {lab=PD}
-N -700 200 -620 200 {lab=PD}
 N -220 200 -140 200 {lab=PD}
 N 460 200 540 200 {lab=PD}
 N 3100 200 3180 200 {lab=PD}
@@ -424,8 +404,6 @@ N -2260 -440 -2260 -120 {lab=PD}
 N -1420 -690 -1420 -600 {lab=PD}
 N -1260 -690 -1260 200 {lab=PD}
 N -1060 -690 -1060 -440 {lab=PD}
-N -860 -690 -860 -440 {lab=PD}
-N -700 -690 -700 200 {lab=PD}
 N -380 -690 -380 -440 {lab=PD}
 N -220 -690 -220 200 {lab=PD}
 N 300 -690 300 -440 {lab=PD}
@@ -576,7 +554,8 @@ N 3380 -560 3380 -540 {lab=VBL}
 N 3360 -600 3400 -600 {lab=VBN}
 N -2060 -430 -1900 -430 {lab=VBN}
 N -1900 -430 -1460 -430 {lab=VBN}
-N -1460 -430 -1300 -430 {lab=VBN}
+N -1460 -430 -1380 -430 {lab=VBN}
+N -1380 -430 -1300 -430 {lab=VBN}
 N -1300 -430 -1140 -430 {lab=VBN}
 N -1140 -430 -1020 -430 {lab=VBN}
 N -1020 -430 3360 -430 {lab=VBN}
@@ -586,9 +565,11 @@ N -1020 -80 -980 -80 {lab=VBN}
 N -2060 80 -2020 80 {lab=VBN}
 N -1900 80 -1860 80 {lab=VBN}
 N -1020 80 -980 80 {lab=VBN}
+N -1380 200 -1340 200 {lab=VBN}
 N -2060 240 -2020 240 {lab=VBN}
 N -1900 240 -1860 240 {lab=VBN}
 N -1020 240 -980 240 {lab=VBN}
+N -1380 360 -1340 360 {lab=VBN}
 N -2060 400 -2020 400 {lab=VBN}
 N -1900 400 -1860 400 {lab=VBN}
 N -1020 400 -980 400 {lab=VBN}
@@ -602,6 +583,8 @@ N -1900 80 -1900 240 {lab=VBN}
 N -1900 240 -1900 400 {lab=VBN}
 N -1460 -430 -1460 -410 {lab=VBN}
 N -1460 -410 -1460 170 {lab=VBN}
+N -1380 -430 -1380 200 {lab=VBN}
+N -1380 200 -1380 360 {lab=VBN}
 N -1300 -430 -1300 -410 {lab=VBN}
 N -1300 -410 -1300 170 {lab=VBN}
 N -1140 -430 -1140 170 {lab=VBN}
@@ -645,9 +628,7 @@ N -1460 -650 -1300 -650 {lab=VDD}
 N -1300 -650 -1290 -650 {lab=VDD}
 N -1290 -650 -940 -650 {lab=VDD}
 N -940 -650 -930 -650 {lab=VDD}
-N -930 -650 -740 -650 {lab=VDD}
-N -740 -650 -730 -650 {lab=VDD}
-N -730 -650 -420 -650 {lab=VDD}
+N -930 -650 -420 -650 {lab=VDD}
 N -420 -650 -410 -650 {lab=VDD}
 N -410 -650 -260 -650 {lab=VDD}
 N -260 -650 -250 -650 {lab=VDD}
@@ -697,8 +678,6 @@ N -1300 -600 -1290 -600 {lab=VDD}
 N -1290 -600 -1280 -600 {lab=VDD}
 N -940 -600 -930 -600 {lab=VDD}
 N -930 -600 -920 -600 {lab=VDD}
-N -740 -600 -730 -600 {lab=VDD}
-N -730 -600 -720 -600 {lab=VDD}
 N -420 -600 -410 -600 {lab=VDD}
 N -410 -600 -400 -600 {lab=VDD}
 N -260 -600 -250 -600 {lab=VDD}
@@ -726,8 +705,6 @@ N 2150 -500 2310 -500 {lab=VDD}
 N 2310 -500 2430 -500 {lab=VDD}
 N -940 -440 -930 -440 {lab=VDD}
 N -930 -440 -920 -440 {lab=VDD}
-N -740 -440 -730 -440 {lab=VDD}
-N -730 -440 -720 -440 {lab=VDD}
 N -420 -440 -410 -440 {lab=VDD}
 N -410 -440 -400 -440 {lab=VDD}
 N -260 -440 -250 -440 {lab=VDD}
@@ -837,9 +814,6 @@ N -1290 -650 -1290 -600 {lab=VDD}
 N -940 -650 -940 -630 {lab=VDD}
 N -930 -650 -930 -600 {lab=VDD}
 N -930 -600 -930 -440 {lab=VDD}
-N -740 -650 -740 -630 {lab=VDD}
-N -730 -650 -730 -600 {lab=VDD}
-N -730 -600 -730 -440 {lab=VDD}
 N -420 -650 -420 -630 {lab=VDD}
 N -410 -650 -410 -600 {lab=VDD}
 N -410 -600 -410 -440 {lab=VDD}
@@ -990,10 +964,6 @@ N -1300 200 -1290 200 {lab=VSS}
 N -1290 200 -1280 200 {lab=VSS}
 N -1140 200 -1130 200 {lab=VSS}
 N -1130 200 -930 200 {lab=VSS}
-N -740 200 -730 200 {lab=VSS}
-N -730 200 -720 200 {lab=VSS}
-N -580 200 -570 200 {lab=VSS}
-N -570 200 -560 200 {lab=VSS}
 N -420 200 -410 200 {lab=VSS}
 N -410 200 -400 200 {lab=VSS}
 N -260 200 -250 200 {lab=VSS}
@@ -1022,16 +992,11 @@ N -1970 240 -1960 240 {lab=VSS}
 N -1820 240 -1810 240 {lab=VSS}
 N -1810 240 -1460 240 {lab=VSS}
 N -1460 240 -1450 240 {lab=VSS}
-N -1450 240 -1300 240 {lab=VSS}
-N -1300 240 -1290 240 {lab=VSS}
+N -1450 240 -1290 240 {lab=VSS}
 N -1290 240 -1140 240 {lab=VSS}
 N -1140 240 -1130 240 {lab=VSS}
 N -940 240 -930 240 {lab=VSS}
-N -930 240 -740 240 {lab=VSS}
-N -740 240 -730 240 {lab=VSS}
-N -730 240 -580 240 {lab=VSS}
-N -580 240 -570 240 {lab=VSS}
-N -570 240 -420 240 {lab=VSS}
+N -930 240 -420 240 {lab=VSS}
 N -420 240 -410 240 {lab=VSS}
 N -410 240 -260 240 {lab=VSS}
 N -260 240 -250 240 {lab=VSS}
@@ -1078,12 +1043,15 @@ N -2850 350 -2780 350 {lab=VSS}
 N -2780 350 -2760 350 {lab=VSS}
 N -2660 350 -2620 350 {lab=VSS}
 N -2620 350 -2580 350 {lab=VSS}
+N -1300 360 -1290 360 {lab=VSS}
+N -1290 360 -1280 360 {lab=VSS}
 N -1980 400 -1970 400 {lab=VSS}
 N -1970 400 -1960 400 {lab=VSS}
 N -1820 400 -1810 400 {lab=VSS}
 N -1810 400 -1800 400 {lab=VSS}
 N -940 400 -930 400 {lab=VSS}
 N -930 400 -920 400 {lab=VSS}
+N -1300 410 -1290 410 {lab=VSS}
 N -1980 450 -1970 450 {lab=VSS}
 N -1970 450 -1820 450 {lab=VSS}
 N -1820 450 -1810 450 {lab=VSS}
@@ -1179,9 +1147,11 @@ N -1460 230 -1460 240 {lab=VSS}
 N -1450 -480 -1450 -440 {lab=VSS}
 N -1450 -440 -1450 -230 {lab=VSS}
 N -1450 200 -1450 240 {lab=VSS}
-N -1300 230 -1300 240 {lab=VSS}
+N -1300 390 -1300 410 {lab=VSS}
 N -1290 -480 -1290 -440 {lab=VSS}
 N -1290 200 -1290 240 {lab=VSS}
+N -1290 240 -1290 360 {lab=VSS}
+N -1290 360 -1290 410 {lab=VSS}
 N -1140 230 -1140 240 {lab=VSS}
 N -1130 200 -1130 240 {lab=VSS}
 N -940 430 -940 450 {lab=VSS}
@@ -1190,10 +1160,6 @@ N -930 80 -930 200 {lab=VSS}
 N -930 200 -930 240 {lab=VSS}
 N -930 240 -930 400 {lab=VSS}
 N -930 400 -930 450 {lab=VSS}
-N -740 230 -740 240 {lab=VSS}
-N -730 200 -730 240 {lab=VSS}
-N -580 230 -580 240 {lab=VSS}
-N -570 200 -570 240 {lab=VSS}
 N -420 230 -420 240 {lab=VSS}
 N -410 200 -410 240 {lab=VSS}
 N -260 230 -260 240 {lab=VSS}
