@@ -179,124 +179,124 @@ echo "iref_pin_v = $&iref_pin_v"
 *.iopin VSSC
 *.iopin VDD
 *.iopin VSS
-XMLI1 net30 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMLI2 net30 PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLN1 net43 SAMPLE net18 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMLN2 net18 net30 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMLN3 net43 SAMPLE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLN4 net43 net30 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLI3 net42 net43 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMLI4 net42 net43 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLH1 net14 net43 net17 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMLH2 net17 net30 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMLH3 net14 net43 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLH4 net14 net30 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLH5 net13 net14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMLH6 net13 net14 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLW1 net49 net13 VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1
-XMLWC VSS net49 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
-XMLW2 net49 net50 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMLW3 net49 net50 net19 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLW4 net19 net13 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLW5 net50 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMLW6 net50 net49 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMLW7 net50 net49 net20 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLW8 net20 PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLE1 net54 net50 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMLE2 net54 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMLE3 net54 PD net16 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLE4 net16 net50 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLE5 net55 net54 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMLE6 net55 net54 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMLD1 net52 net54 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
-XMLD2 net52 net54 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
-XMLD3 net51 net52 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
-XMLD4 net51 net52 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
-XMLD5 net53 net51 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMLD6 net53 net51 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMDV0 VSS VSS net26 net26 sg13_lv_pmos w=1u l=1u ng=1 m=1
-XMDV1 net26 net26 net27 net27 sg13_lv_pmos w=1u l=1u ng=1 m=1
-XMDV2 net27 net27 PRM PRM sg13_lv_pmos w=1u l=1u ng=1 m=1
+XMLI1 net31 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMLI2 net31 PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLN1 net44 SAMPLE net19 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMLN2 net19 net31 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMLN3 net44 SAMPLE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLN4 net44 net31 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLI3 net43 net44 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMLI4 net43 net44 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLH1 net15 net44 net18 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMLH2 net18 net31 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMLH3 net15 net44 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLH4 net15 net31 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLH5 net14 net15 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMLH6 net14 net15 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLW1 net50 net14 VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1
+XMLWC VSS net50 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+XMLW2 net50 net51 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMLW3 net50 net51 net20 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLW4 net20 net14 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLW5 net51 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMLW6 net51 net50 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMLW7 net51 net50 net21 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLW8 net21 PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLE1 net55 net51 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMLE2 net55 PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMLE3 net55 PD net17 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLE4 net17 net51 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLE5 net56 net55 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMLE6 net56 net55 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMLD1 net53 net55 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+XMLD2 net53 net55 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
+XMLD3 net52 net53 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+XMLD4 net52 net53 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
+XMLD5 net54 net52 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMLD6 net54 net52 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMDV0 VSS VSS net27 net27 sg13_lv_pmos w=1u l=1u ng=1 m=1
+XMDV1 net27 net27 net28 net28 sg13_lv_pmos w=1u l=1u ng=1 m=1
+XMDV2 net28 net28 PRM PRM sg13_lv_pmos w=1u l=1u ng=1 m=1
 XMDV3 PRM PRM PRR PRR sg13_lv_pmos w=1u l=1u ng=1 m=1
-XMDV4 PRR PRR net28 net28 sg13_lv_pmos w=1u l=1u ng=1 m=1
-XMDV5 net28 net28 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
+XMDV4 PRR PRR net29 net29 sg13_lv_pmos w=1u l=1u ng=1 m=1
+XMDV5 net29 net29 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
 XMIS IREF PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMIP net56 PD IREF VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMXP net56 net30 PRR VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMC net56 net47 net31 VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
-XMRP net31 PD VBL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMRA1 net31 VBN net32 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XMRA2 net32 VBN net33 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XMRA3 net33 VBN net34 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XMRA4 net34 VBN VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XMRB1 net31 VBN net35 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XMRB2 net35 VBN net36 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XMRB3 net36 VBN net37 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XMRB4 net37 VBN VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XCX net56 VSS cap_cmim w=1.82e-05 l=1.82e-05 m=1
-XCH net57 VSS cap_cmim w=2.576e-05 l=2.576e-05 m=1
-XMHS net57 net14 net56 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMDS net11 net55 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-XMF net11 net56 VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=11
-XMSK VBN net25 VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=11
-XMKD net9 PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMK net9 net56 VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMKS1 VBN VBN net15 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XMKS2 net15 VBN VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XMIP net57 PD IREF VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMXP net57 net31 PRR VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMC net57 net48 net32 VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+XMRP net32 PD VBL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMRA1 net32 VBN net33 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XMRA2 net33 VBN net34 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XMRA3 net34 VBN net35 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XMRA4 net35 VBN VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XMRB1 net32 VBN net36 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XMRB2 net36 VBN net37 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XMRB3 net37 VBN net38 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XMRB4 net38 VBN VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XCX net57 VSS cap_cmim w=1.82e-05 l=1.82e-05 m=1
+XCH net58 VSS cap_cmim w=2.576e-05 l=2.576e-05 m=1
+XMHS net58 net15 net57 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMDS net12 net56 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XMF net12 net57 VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=11
+XMSK VBN net26 VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=11
+XMKD net10 PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMK net10 net57 VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMKS1 VBN VBN net16 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XMKS2 net16 VBN VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMVC VBN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMCP1 net29 VBN net4 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
+XMCP1 net30 VBN net4 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMCP2 net4 VBN net5 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMCP3 net5 VBN net6 VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMCP4 net6 VBN VSS VSS sg13_lv_nmos w=0.75u l=8u ng=1 m=1
-XMPB net29 net29 VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=2
-XMPBS PB PD net29 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMMNF net24 PB VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=4
-XMNFS net25 net55 net24 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMNSS net25 net25 VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
-XMMNB net21 PB VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=1
-XMNBW NB PD net21 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMPB net30 net30 VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=2
+XMPBS PB PD net30 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMMNF net25 PB VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=4
+XMNFS net26 net56 net25 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMNSS net26 net26 VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
+XMMNB net22 PB VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=1
+XMNBW NB PD net22 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMNB NB NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMNBC NB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMMBB net2 PB VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=8
-XMBS1 net1 net53 net2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMBS1 net1 net54 net2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMBD net1 net1 VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=8
-XMBS2 net1 net54 NB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMBS3 NB net55 net1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMMNC net22 PB VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=1
-XMNCW NC PD net22 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMBS2 net1 net55 NB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMBS3 NB net56 net1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMMNC net23 PB VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=1
+XMNCW NC PD net23 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMNC NC NC VSS VSS sg13_lv_nmos w=0.25u l=8u ng=1 m=1
 XMNCC NC PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMMCB net7 PB VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=4
-XMCS1 net3 net53 net7 VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMCS1 net3 net54 net7 VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMCD net3 net3 VSS VSS sg13_lv_nmos w=0.25u l=8u ng=1 m=4
-XMCS2 net3 net54 NC VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMCS3 NC net55 net3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMMVC net48 PB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 m=1
-XMVCS net47 PD net48 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XCVC net47 VSS cap_cmim w=1.82e-05 l=1.82e-05 m=1
-XMVCD net47 net47 net44 VSS sg13_lv_nmos w=0.15u l=1.2u ng=1 m=1
-XMVB1 net44 net44 net45 VSS sg13_lv_nmos w=0.15u l=10u ng=1 m=1
-XMVB2 net45 net44 net46 VSS sg13_lv_nmos w=0.15u l=10u ng=1 m=1
-XMVB3 net46 net30 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMVF VDD net47 VBL VSS sg13_lv_nmos w=0.15u l=1.2u ng=1 m=1
+XMCS2 net3 net55 NC VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMCS3 NC net56 net3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMMVC net49 PB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+XMVCS net48 PD net49 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XCVC net48 VSS cap_cmim w=1.82e-05 l=1.82e-05 m=1
+XMVCD net48 net48 net45 VSS sg13_lv_nmos w=0.15u l=1.2u ng=1 m=1
+XMVB1 net45 net45 net46 VSS sg13_lv_nmos w=0.15u l=10u ng=1 m=1
+XMVB2 net46 net45 net47 VSS sg13_lv_nmos w=0.15u l=10u ng=1 m=1
+XMVB3 net47 net31 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMVF VDD net48 VBL VSS sg13_lv_nmos w=0.15u l=1.2u ng=1 m=1
 XMVFS VBL NB VSS VSS sg13_lv_nmos w=1u l=8u ng=1 m=1
 XMRR VREF VSS VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 m=1
-XMRF1 NC PD net38 VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
-XMRF2 net38 PD net39 VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
-XMRF3 net39 PD net40 VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
-XMRF4 net40 PD net23 VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
-XCRF net23 VSS cap_cmim w=1.82e-05 l=1.82e-05 m=1
-XMRSW VREF net30 net41 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMRS net41 net23 VSS VSS sg13_lv_nmos w=0.25u l=8u ng=1 m=1
-XMDA1 net8 DUMP net12 VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
-XMDA2 net10 VBL net12 VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
-XMDL1 net8 net10 VDD VDD sg13_lv_pmos w=2u l=8u ng=1 m=1
-XMDL2 net10 net10 VDD VDD sg13_lv_pmos w=2u l=8u ng=1 m=1
-XMDT net12 NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=2
-XMDF VDDC net8 DUMP VSS sg13_lv_nmos w=20u l=0.13u ng=1 m=1
+XMRF1 NC PD net39 VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
+XMRF2 net39 PD net40 VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
+XMRF3 net40 PD net41 VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
+XMRF4 net41 PD net24 VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
+XCRF net24 VSS cap_cmim w=1.82e-05 l=1.82e-05 m=1
+XMRSW VREF net31 net42 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMRS net42 net24 VSS VSS sg13_lv_nmos w=0.25u l=8u ng=1 m=1
+XMDA1 net9 DUMP net13 VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
+XMDA2 net11 VBL net13 VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
+XMDE net8 PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMDL1 net9 net11 net8 VDD sg13_lv_pmos w=2u l=8u ng=1 m=1
+XMDL2 net11 net11 net8 VDD sg13_lv_pmos w=2u l=8u ng=1 m=1
+XMDT net13 NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=2
+XMDF VDDC net9 DUMP VSS sg13_lv_nmos w=20u l=0.13u ng=1 m=1
 XMDK DUMP NB VSSC VSS sg13_lv_nmos w=1u l=4u ng=1 m=4
-XMDMC net10 net30 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMDGC net8 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMDGC net9 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMDC DUMP PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends
 

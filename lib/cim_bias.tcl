@@ -130,12 +130,12 @@ namespace eval cim_bias {
         MRS   bias_cascode  nmos RSD   NCR    VSS   VSS
         MDA1  dump_pair     nmos DG    DUMP   DT    VSS
         MDA2  dump_pair     nmos DM    VBL    DT    VSS
-        MDL1  dump_load     pmos DG    DM     VDD   VDD
-        MDL2  dump_load     pmos DM    DM     VDD   VDD
+        MDE   switch_p      pmos DE    PD     VDD   VDD
+        MDL1  dump_load     pmos DG    DM     DE    VDD
+        MDL2  dump_load     pmos DM    DM     DE    VDD
         MDT   dump_tail     nmos DT    NB     VSS   VSS
         MDF   dump_follower nmos VDDC  DG     DUMP  VSS
         MDK   dump_sink     nmos DUMP  NB     VSSC  VSS
-        MDMC  preset_p      pmos DM    PDB    VDD   VDD
         MDGC  clamp_n       nmos DG    PD     VSS   VSS
         MDC   clamp_n       nmos DUMP  PD     VSS   VSS
     }
@@ -537,7 +537,7 @@ namespace eval cim_bias {
         MRSW { 1640   40 0 0}  MRF1 { 1800 -440 0 0}  MRF2 { 1960 -440 0 0}  MRF3 { 2120 -440 0 0}  MRF4 { 2280 -440 0 0}
         CRF  { 2280 -200 0 0}
         MDL2 { 2560 -600 0 1}  MDL1 { 2720 -600 0 0}  MDA2 { 2560 -280 0 1}  MDA1 { 2720 -280 0 0}
-        MDMC { 2400 -600 0 0}
+        MDE  { 2640 -760 0 0}
         MDT  { 2640  -40 0 0}  MDGC { 2880 -120 0 0}  MDF  { 3040 -440 0 0}  MDK  { 3040  200 0 0}
         MDC  { 3200  200 0 0}
     }

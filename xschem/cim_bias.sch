@@ -132,12 +132,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1640 40 0 0 {name=MRSW w=0.3u l=0.13u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 200 0 0 {name=MRS w=0.25u l=8u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 -280 0 0 {name=MDA1 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -280 0 1 {name=MDA2 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -760 0 0 {name=MDE w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -600 0 0 {name=MDL1 w=2u l=8u ng=1 m=1 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -600 0 1 {name=MDL2 w=2u l=8u ng=1 m=1 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -40 0 0 {name=MDT w=1u l=4u ng=1 m=2 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3040 -440 0 0 {name=MDF w=20u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3040 200 0 0 {name=MDK w=1u l=4u ng=1 m=4 model=sg13_lv_nmos}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=MDMC w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -120 0 0 {name=MDGC w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 200 0 0 {name=MDC w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos}
 N 10 -390 60 -390 {lab=BF}
@@ -169,6 +169,11 @@ N -940 -50 -940 50 {lab=CP1}
 N -940 110 -940 210 {lab=CP2}
 N -940 270 -940 370 {lab=CP3}
 N 740 -570 740 -470 {lab=CS}
+N 2540 -640 2660 -640 {lab=DE}
+N 2660 -640 2740 -640 {lab=DE}
+N 2540 -640 2540 -630 {lab=DE}
+N 2660 -730 2660 -640 {lab=DE}
+N 2740 -640 2740 -630 {lab=DE}
 N 3000 -440 3020 -440 {lab=DG}
 N 2740 -410 2900 -410 {lab=DG}
 N 2900 -410 3000 -410 {lab=DG}
@@ -179,20 +184,18 @@ N 3000 -440 3000 -410 {lab=DG}
 N -1300 -570 -1300 -470 {lab=DK}
 N 2580 -600 2640 -600 {lab=DM}
 N 2640 -600 2700 -600 {lab=DM}
-N 2420 -560 2540 -560 {lab=DM}
 N 2540 -560 2640 -560 {lab=DM}
-N 2420 -570 2420 -560 {lab=DM}
 N 2540 -570 2540 -560 {lab=DM}
 N 2540 -560 2540 -310 {lab=DM}
 N 2640 -600 2640 -560 {lab=DM}
 N -1460 -570 -1460 -470 {lab=DS}
-N 2540 -210 2650 -210 {lab=DT}
-N 2650 -210 2740 -210 {lab=DT}
-N 2650 -110 2660 -110 {lab=DT}
-N 2540 -250 2540 -210 {lab=DT}
-N 2650 -210 2650 -110 {lab=DT}
-N 2660 -110 2660 -70 {lab=DT}
-N 2740 -250 2740 -210 {lab=DT}
+N 2540 -230 2650 -230 {lab=DT}
+N 2650 -230 2740 -230 {lab=DT}
+N 2650 -90 2660 -90 {lab=DT}
+N 2540 -250 2540 -230 {lab=DT}
+N 2650 -230 2650 -90 {lab=DT}
+N 2660 -90 2660 -70 {lab=DT}
+N 2740 -250 2740 -230 {lab=DT}
 N 2660 -320 3060 -320 {lab=DUMP}
 N 3060 -320 3220 -320 {lab=DUMP}
 N 3220 -320 3360 -320 {lab=DUMP}
@@ -276,13 +279,13 @@ N 900 -90 900 0 {lab=NC}
 N 1820 -410 1820 0 {lab=NC}
 N 3340 -440 3340 0 {lab=NC}
 N 420 -570 420 -470 {lab=NCF}
-N 1610 -510 2300 -510 {lab=NCR}
-N 1610 -270 2280 -270 {lab=NCR}
-N 1610 200 1620 200 {lab=NCR}
-N 1610 -510 1610 -270 {lab=NCR}
-N 1610 -270 1610 200 {lab=NCR}
-N 2280 -270 2280 -230 {lab=NCR}
-N 2300 -510 2300 -470 {lab=NCR}
+N 1580 -550 2300 -550 {lab=NCR}
+N 1580 -310 2280 -310 {lab=NCR}
+N 1580 200 1620 200 {lab=NCR}
+N 1580 -550 1580 -310 {lab=NCR}
+N 1580 -310 1580 200 {lab=NCR}
+N 2280 -310 2280 -230 {lab=NCR}
+N 2300 -550 2300 -470 {lab=NCR}
 N -420 -570 -420 -470 {lab=NF}
 N -1520 160 -480 160 {lab=NSS}
 N -480 160 -420 160 {lab=NSS}
@@ -348,6 +351,7 @@ N -990 -490 -990 -130 {lab=PBD}
 N -940 -570 -940 -550 {lab=PBD}
 N -940 -490 -940 -470 {lab=PBD}
 N -940 -130 -940 -110 {lab=PBD}
+N 2540 -760 2620 -760 {lab=PD}
 N -3920 -690 -3700 -690 {lab=PD}
 N -3700 -690 -3220 -690 {lab=PD}
 N -3220 -690 -2900 -690 {lab=PD}
@@ -365,7 +369,8 @@ N 980 -690 1700 -690 {lab=PD}
 N 1700 -690 1860 -690 {lab=PD}
 N 1860 -690 2020 -690 {lab=PD}
 N 2020 -690 2180 -690 {lab=PD}
-N 2180 -690 2780 -690 {lab=PD}
+N 2180 -690 2540 -690 {lab=PD}
+N 2540 -690 2780 -690 {lab=PD}
 N 2780 -690 3100 -690 {lab=PD}
 N -3700 -600 -3620 -600 {lab=PD}
 N -2260 -600 -2180 -600 {lab=PD}
@@ -413,34 +418,32 @@ N 1700 -690 1700 -440 {lab=PD}
 N 1860 -690 1860 -440 {lab=PD}
 N 2020 -690 2020 -440 {lab=PD}
 N 2180 -690 2180 -440 {lab=PD}
+N 2540 -760 2540 -690 {lab=PD}
 N 2780 -690 2780 -120 {lab=PD}
 N 3100 -690 3100 200 {lab=PD}
 N -3360 -600 -3300 -600 {lab=PDB}
 N -2880 -600 -2820 -600 {lab=PDB}
 N -2080 -600 -2020 -600 {lab=PDB}
-N 2320 -600 2380 -600 {lab=PDB}
-N -3580 -540 -3520 -540 {lab=PDB}
-N -3520 -540 -3360 -540 {lab=PDB}
-N -3360 -540 -3040 -540 {lab=PDB}
-N -3040 -540 -2880 -540 {lab=PDB}
-N -2880 -540 -2080 -540 {lab=PDB}
-N -2080 -540 1000 -540 {lab=PDB}
-N 1000 -540 1560 -540 {lab=PDB}
-N 1560 -540 2320 -540 {lab=PDB}
+N -3580 -500 -3520 -500 {lab=PDB}
+N -3520 -500 -3360 -500 {lab=PDB}
+N -3360 -500 -3040 -500 {lab=PDB}
+N -3040 -500 -2880 -500 {lab=PDB}
+N -2880 -500 -2080 -500 {lab=PDB}
+N -2080 -500 1000 -500 {lab=PDB}
+N 1000 -500 1560 -500 {lab=PDB}
 N -3520 -300 -3460 -300 {lab=PDB}
 N -3040 -300 -2980 -300 {lab=PDB}
 N 1560 40 1620 40 {lab=PDB}
 N 1000 280 1060 280 {lab=PDB}
-N -3580 -570 -3580 -540 {lab=PDB}
-N -3580 -540 -3580 -470 {lab=PDB}
-N -3520 -540 -3520 -300 {lab=PDB}
-N -3360 -600 -3360 -540 {lab=PDB}
-N -3040 -540 -3040 -300 {lab=PDB}
-N -2880 -600 -2880 -540 {lab=PDB}
-N -2080 -600 -2080 -540 {lab=PDB}
-N 1000 -540 1000 280 {lab=PDB}
-N 1560 -540 1560 40 {lab=PDB}
-N 2320 -600 2320 -540 {lab=PDB}
+N -3580 -570 -3580 -500 {lab=PDB}
+N -3580 -500 -3580 -470 {lab=PDB}
+N -3520 -500 -3520 -300 {lab=PDB}
+N -3360 -600 -3360 -500 {lab=PDB}
+N -3040 -500 -3040 -300 {lab=PDB}
+N -2880 -600 -2880 -500 {lab=PDB}
+N -2080 -600 -2080 -500 {lab=PDB}
+N 1000 -500 1000 280 {lab=PDB}
+N 1560 -500 1560 40 {lab=PDB}
 N -2390 -360 3400 -360 {lab=PRM}
 N -2440 -280 -2420 -280 {lab=PRM}
 N -2420 -280 -2390 -280 {lab=PRM}
@@ -455,10 +458,10 @@ N -2390 -170 -2390 -120 {lab=PRM}
 N -2380 -250 -2380 -230 {lab=PRM}
 N -2380 -170 -2380 -150 {lab=PRM}
 N -1980 -660 3390 -660 {lab=PRR}
-N -2050 -650 -1980 -650 {lab=PRR}
+N -2130 -650 -1980 -650 {lab=PRR}
 N -2440 -440 -2420 -440 {lab=PRR}
 N -2440 -390 -2380 -390 {lab=PRR}
-N -2380 -390 -2050 -390 {lab=PRR}
+N -2380 -390 -2130 -390 {lab=PRR}
 N -2380 -330 -2370 -330 {lab=PRR}
 N 3390 -320 3400 -320 {lab=PRR}
 N -2380 -280 -2370 -280 {lab=PRR}
@@ -468,16 +471,20 @@ N -2380 -410 -2380 -390 {lab=PRR}
 N -2380 -390 -2380 -330 {lab=PRR}
 N -2380 -330 -2380 -310 {lab=PRR}
 N -2370 -330 -2370 -280 {lab=PRR}
-N -2050 -650 -2050 -390 {lab=PRR}
+N -2130 -650 -2130 -390 {lab=PRR}
 N -1980 -660 -1980 -650 {lab=PRR}
 N -1980 -650 -1980 -630 {lab=PRR}
 N 3390 -660 3390 -320 {lab=PRR}
-N -2140 -180 -1980 -180 {lab=R}
-N -1980 -180 -1820 -180 {lab=R}
-N -2140 -180 -2140 -150 {lab=R}
-N -1980 -250 -1980 -180 {lab=R}
-N -1980 -180 -1980 -110 {lab=R}
-N -1820 -180 -1820 -110 {lab=R}
+N -1990 -230 -1980 -230 {lab=R}
+N -2140 -170 -1990 -170 {lab=R}
+N -1990 -130 -1980 -130 {lab=R}
+N -1980 -130 -1820 -130 {lab=R}
+N -2140 -170 -2140 -150 {lab=R}
+N -1990 -230 -1990 -170 {lab=R}
+N -1990 -170 -1990 -130 {lab=R}
+N -1980 -250 -1980 -230 {lab=R}
+N -1980 -130 -1980 -110 {lab=R}
+N -1820 -130 -1820 -110 {lab=R}
 N -1980 -50 -1980 50 {lab=RA1}
 N -1980 110 -1980 210 {lab=RA2}
 N -1980 270 -1980 370 {lab=RA3}
@@ -502,12 +509,12 @@ N 2300 -410 2300 -390 {lab=RF3}
 N 1660 70 1660 170 {lab=RSD}
 N -3100 -570 -3100 -470 {lab=S}
 N -3480 -600 -3460 -600 {lab=SAMPLE}
+N -3980 -530 -3480 -530 {lab=SAMPLE}
 N -4000 -520 -3980 -520 {lab=SAMPLE}
 N -3480 -440 -3460 -440 {lab=SAMPLE}
-N -3980 -370 -3480 -370 {lab=SAMPLE}
-N -3980 -520 -3980 -370 {lab=SAMPLE}
-N -3480 -600 -3480 -440 {lab=SAMPLE}
-N -3480 -440 -3480 -370 {lab=SAMPLE}
+N -3980 -530 -3980 -520 {lab=SAMPLE}
+N -3480 -600 -3480 -530 {lab=SAMPLE}
+N -3480 -530 -3480 -440 {lab=SAMPLE}
 N -3160 -600 -3140 -600 {lab=SB}
 N -3000 -600 -2980 -600 {lab=SB}
 N -3420 -560 -3260 -560 {lab=SB}
@@ -522,35 +529,31 @@ N -3160 -600 -3160 -560 {lab=SB}
 N -3160 -560 -3160 -440 {lab=SB}
 N -3000 -600 -3000 -560 {lab=SB}
 N -3000 -560 -3000 -440 {lab=SB}
-N 1050 -150 1100 -150 {lab=VB0}
-N 1050 -90 1100 -90 {lab=VB0}
+N 1050 -130 1100 -130 {lab=VB0}
+N 1050 -110 1100 -110 {lab=VB0}
 N 1050 -40 1060 -40 {lab=VB0}
 N 1050 120 1060 120 {lab=VB0}
-N 1050 -150 1050 -90 {lab=VB0}
-N 1050 -90 1050 -40 {lab=VB0}
+N 1050 -130 1050 -110 {lab=VB0}
+N 1050 -110 1050 -40 {lab=VB0}
 N 1050 -40 1050 120 {lab=VB0}
-N 1100 -170 1100 -150 {lab=VB0}
-N 1100 -90 1100 -70 {lab=VB0}
+N 1100 -170 1100 -130 {lab=VB0}
+N 1100 -110 1100 -70 {lab=VB0}
 N 1100 -10 1100 90 {lab=VB1}
 N 1100 150 1100 250 {lab=VB2}
-N -1210 -640 1430 -640 {lab=VBL}
-N 3380 -560 3400 -560 {lab=VBL}
-N 2600 -540 3380 -540 {lab=VBL}
-N 1430 -320 2600 -320 {lab=VBL}
+N 2650 -560 3400 -560 {lab=VBL}
 N 2580 -280 2600 -280 {lab=VBL}
-N -2190 -160 -1210 -160 {lab=VBL}
-N 1420 -150 1430 -150 {lab=VBL}
-N -2190 -70 -2140 -70 {lab=VBL}
-N -2190 -160 -2190 -70 {lab=VBL}
-N -2140 -90 -2140 -70 {lab=VBL}
-N -1210 -640 -1210 -160 {lab=VBL}
+N 2600 -280 2650 -280 {lab=VBL}
+N 1190 -150 1420 -150 {lab=VBL}
+N 1420 -150 2600 -150 {lab=VBL}
+N 1190 70 1420 70 {lab=VBL}
+N -2140 670 1190 670 {lab=VBL}
+N -2140 -90 -2140 670 {lab=VBL}
+N 1190 -150 1190 70 {lab=VBL}
+N 1190 70 1190 670 {lab=VBL}
 N 1420 -170 1420 -150 {lab=VBL}
-N 1420 -150 1420 90 {lab=VBL}
-N 1430 -640 1430 -320 {lab=VBL}
-N 1430 -320 1430 -150 {lab=VBL}
-N 2600 -540 2600 -320 {lab=VBL}
-N 2600 -320 2600 -280 {lab=VBL}
-N 3380 -560 3380 -540 {lab=VBL}
+N 1420 70 1420 90 {lab=VBL}
+N 2600 -280 2600 -150 {lab=VBL}
+N 2650 -560 2650 -280 {lab=VBL}
 N 3360 -600 3400 -600 {lab=VBN}
 N -2060 -430 -1900 -430 {lab=VBN}
 N -1900 -430 -1460 -430 {lab=VBN}
@@ -608,7 +611,9 @@ N 1240 -490 1240 -470 {lab=VC}
 N 1240 -470 1240 -420 {lab=VC}
 N 1360 -420 1360 -200 {lab=VC}
 N 1100 -570 1100 -470 {lab=VCF}
-N -2130 -670 -1970 -670 {lab=VDD}
+N 2660 -810 2670 -810 {lab=VDD}
+N 2660 -760 2670 -760 {lab=VDD}
+N 2670 -760 2680 -760 {lab=VDD}
 N -3580 -650 -3570 -650 {lab=VDD}
 N -3570 -650 -3420 -650 {lab=VDD}
 N -3420 -650 -3410 -650 {lab=VDD}
@@ -642,11 +647,10 @@ N 750 -650 1100 -650 {lab=VDD}
 N 1100 -650 1110 -650 {lab=VDD}
 N 1110 -650 1660 -650 {lab=VDD}
 N 1660 -650 1670 -650 {lab=VDD}
-N 2420 -650 2430 -650 {lab=VDD}
-N 2500 -650 2540 -650 {lab=VDD}
-N 2540 -650 2740 -650 {lab=VDD}
-N 2740 -650 2750 -650 {lab=VDD}
-N -2370 -640 -2130 -640 {lab=VDD}
+N 2500 -650 2680 -650 {lab=VDD}
+N 2680 -650 2750 -650 {lab=VDD}
+N -2370 -640 -2120 -640 {lab=VDD}
+N -2120 -640 -1970 -640 {lab=VDD}
 N -1970 -640 -1670 -640 {lab=VDD}
 N -1670 -640 -1460 -640 {lab=VDD}
 N -1460 -640 -1450 -640 {lab=VDD}
@@ -666,8 +670,7 @@ N -2620 -600 -2610 -600 {lab=VDD}
 N -2610 -600 -2600 -600 {lab=VDD}
 N -2380 -600 -2370 -600 {lab=VDD}
 N -2370 -600 -2360 -600 {lab=VDD}
-N -2140 -600 -2130 -600 {lab=VDD}
-N -2130 -600 -2120 -600 {lab=VDD}
+N -2140 -600 -2120 -600 {lab=VDD}
 N -1980 -600 -1970 -600 {lab=VDD}
 N -1970 -600 -1960 -600 {lab=VDD}
 N -1680 -600 -1670 -600 {lab=VDD}
@@ -692,17 +695,14 @@ N 1100 -600 1110 -600 {lab=VDD}
 N 1110 -600 1120 -600 {lab=VDD}
 N 1660 -600 1670 -600 {lab=VDD}
 N 1670 -600 1680 -600 {lab=VDD}
-N 2420 -600 2430 -600 {lab=VDD}
-N 2430 -600 2500 -600 {lab=VDD}
+N 2310 -600 2500 -600 {lab=VDD}
 N 2500 -600 2540 -600 {lab=VDD}
 N 2740 -600 2750 -600 {lab=VDD}
 N 2750 -600 2760 -600 {lab=VDD}
 N 1670 -580 1830 -580 {lab=VDD}
-N 1110 -500 1420 -500 {lab=VDD}
 N 1830 -500 1990 -500 {lab=VDD}
 N 1990 -500 2150 -500 {lab=VDD}
 N 2150 -500 2310 -500 {lab=VDD}
-N 2310 -500 2430 -500 {lab=VDD}
 N -940 -440 -930 -440 {lab=VDD}
 N -930 -440 -920 -440 {lab=VDD}
 N -420 -440 -410 -440 {lab=VDD}
@@ -725,6 +725,9 @@ N 2140 -440 2150 -440 {lab=VDD}
 N 2150 -440 2160 -440 {lab=VDD}
 N 2300 -440 2310 -440 {lab=VDD}
 N 2310 -440 2320 -440 {lab=VDD}
+N 2310 -420 2410 -420 {lab=VDD}
+N 1190 -250 1420 -250 {lab=VDD}
+N 910 -160 1190 -160 {lab=VDD}
 N 3390 -160 3400 -160 {lab=VDD}
 N 220 -120 230 -120 {lab=VDD}
 N 230 -120 240 -120 {lab=VDD}
@@ -747,7 +750,7 @@ N -3100 140 -3090 140 {lab=VDD}
 N -3090 140 -3080 140 {lab=VDD}
 N -2780 140 -2770 140 {lab=VDD}
 N -2770 140 -2760 140 {lab=VDD}
-N 2430 250 3390 250 {lab=VDD}
+N 2410 250 3390 250 {lab=VDD}
 N -3580 550 -3570 550 {lab=VDD}
 N -3570 550 -3420 550 {lab=VDD}
 N -3420 550 -3410 550 {lab=VDD}
@@ -801,9 +804,7 @@ N -2610 -650 -2610 -600 {lab=VDD}
 N -2380 -650 -2380 -630 {lab=VDD}
 N -2370 -650 -2370 -640 {lab=VDD}
 N -2370 -640 -2370 -600 {lab=VDD}
-N -2130 -670 -2130 -640 {lab=VDD}
-N -2130 -640 -2130 -600 {lab=VDD}
-N -1970 -670 -1970 -640 {lab=VDD}
+N -2120 -640 -2120 -600 {lab=VDD}
 N -1970 -640 -1970 -600 {lab=VDD}
 N -1670 -640 -1670 -600 {lab=VDD}
 N -1460 -650 -1460 -640 {lab=VDD}
@@ -830,12 +831,13 @@ N 430 -600 430 -440 {lab=VDD}
 N 740 -650 740 -630 {lab=VDD}
 N 750 -650 750 -600 {lab=VDD}
 N 750 -600 750 -440 {lab=VDD}
-N 910 -440 910 -120 {lab=VDD}
+N 910 -440 910 -160 {lab=VDD}
+N 910 -160 910 -120 {lab=VDD}
 N 1100 -650 1100 -630 {lab=VDD}
 N 1110 -650 1110 -600 {lab=VDD}
-N 1110 -600 1110 -500 {lab=VDD}
-N 1110 -500 1110 -440 {lab=VDD}
-N 1420 -500 1420 -230 {lab=VDD}
+N 1110 -600 1110 -440 {lab=VDD}
+N 1190 -250 1190 -160 {lab=VDD}
+N 1420 -250 1420 -230 {lab=VDD}
 N 1660 -650 1660 -630 {lab=VDD}
 N 1670 -650 1670 -600 {lab=VDD}
 N 1670 -600 1670 -580 {lab=VDD}
@@ -843,26 +845,24 @@ N 1830 -580 1830 -500 {lab=VDD}
 N 1830 -500 1830 -440 {lab=VDD}
 N 1990 -500 1990 -440 {lab=VDD}
 N 2150 -500 2150 -440 {lab=VDD}
+N 2310 -600 2310 -500 {lab=VDD}
 N 2310 -500 2310 -440 {lab=VDD}
-N 2420 -650 2420 -630 {lab=VDD}
-N 2430 -650 2430 -600 {lab=VDD}
-N 2430 -600 2430 -500 {lab=VDD}
-N 2430 -500 2430 250 {lab=VDD}
+N 2310 -440 2310 -420 {lab=VDD}
+N 2410 -420 2410 250 {lab=VDD}
 N 2500 -650 2500 -600 {lab=VDD}
-N 2540 -650 2540 -630 {lab=VDD}
-N 2740 -650 2740 -630 {lab=VDD}
+N 2660 -810 2660 -790 {lab=VDD}
+N 2670 -810 2670 -760 {lab=VDD}
+N 2680 -760 2680 -650 {lab=VDD}
 N 2750 -650 2750 -600 {lab=VDD}
 N 3390 -160 3390 250 {lab=VDD}
 N 3060 -490 3240 -490 {lab=VDDC}
 N 3240 -240 3400 -240 {lab=VDDC}
 N 3060 -490 3060 -470 {lab=VDDC}
 N 3240 -490 3240 -240 {lab=VDDC}
-N 3380 -520 3400 -520 {lab=VREF}
-N 1660 -340 3380 -340 {lab=VREF}
-N 1660 -570 1660 -340 {lab=VREF}
-N 1660 -340 1660 10 {lab=VREF}
-N 3380 -520 3380 -340 {lab=VREF}
-N 1370 -600 1620 -600 {lab=VSS}
+N 1660 -520 3400 -520 {lab=VREF}
+N 1660 -570 1660 -520 {lab=VREF}
+N 1660 -520 1660 10 {lab=VREF}
+N 1600 -600 1620 -600 {lab=VSS}
 N -1450 -480 -1290 -480 {lab=VSS}
 N -3580 -440 -3560 -440 {lab=VSS}
 N -3420 -440 -3410 -440 {lab=VSS}
@@ -873,51 +873,49 @@ N -2940 -440 -2930 -440 {lab=VSS}
 N -2930 -440 -2920 -440 {lab=VSS}
 N -2620 -440 -2610 -440 {lab=VSS}
 N -2610 -440 -2600 -440 {lab=VSS}
-N -2140 -440 -2130 -440 {lab=VSS}
-N -2130 -440 -2120 -440 {lab=VSS}
+N -2140 -440 -2120 -440 {lab=VSS}
 N -1460 -440 -1450 -440 {lab=VSS}
 N -1450 -440 -1440 -440 {lab=VSS}
 N -1300 -440 -1290 -440 {lab=VSS}
 N -1290 -440 -1280 -440 {lab=VSS}
 N 3060 -440 3070 -440 {lab=VSS}
 N 3070 -440 3080 -440 {lab=VSS}
-N -2610 -400 -2270 -400 {lab=VSS}
-N -2270 -400 -2140 -400 {lab=VSS}
-N -2140 -400 -2130 -400 {lab=VSS}
+N -2610 -400 -2450 -400 {lab=VSS}
+N -2450 -400 -2140 -400 {lab=VSS}
+N -2140 -400 -2120 -400 {lab=VSS}
 N -3580 -390 -3560 -390 {lab=VSS}
 N -3410 -390 -3100 -390 {lab=VSS}
 N -3100 -390 -3090 -390 {lab=VSS}
 N -2930 -390 -2620 -390 {lab=VSS}
 N -2620 -390 -2610 -390 {lab=VSS}
 N 1110 -390 1240 -390 {lab=VSS}
-N 1240 -390 1370 -390 {lab=VSS}
+N 1240 -390 1600 -390 {lab=VSS}
 N -3420 -300 -3410 -300 {lab=VSS}
 N -3410 -300 -3400 -300 {lab=VSS}
 N -2940 -300 -2930 -300 {lab=VSS}
 N -2930 -300 -2920 -300 {lab=VSS}
-N -1980 -280 -1870 -280 {lab=VSS}
-N 2410 -280 2500 -280 {lab=VSS}
-N 2500 -280 2540 -280 {lab=VSS}
+N -1980 -280 -1970 -280 {lab=VSS}
+N -1970 -280 -1960 -280 {lab=VSS}
+N 2420 -280 2540 -280 {lab=VSS}
 N 2740 -280 2750 -280 {lab=VSS}
 N 2750 -280 2760 -280 {lab=VSS}
 N -3560 -260 -3420 -260 {lab=VSS}
 N -3420 -260 -3410 -260 {lab=VSS}
 N -3090 -260 -2940 -260 {lab=VSS}
 N -2940 -260 -2930 -260 {lab=VSS}
-N -1870 -230 -1840 -230 {lab=VSS}
+N 1110 -260 1430 -260 {lab=VSS}
+N -2120 -240 -1970 -240 {lab=VSS}
+N -1970 -230 -1840 -230 {lab=VSS}
 N -1840 -230 -1810 -230 {lab=VSS}
 N -1810 -230 -1700 -230 {lab=VSS}
-N -1700 -230 -1450 -230 {lab=VSS}
-N 2500 -230 2670 -230 {lab=VSS}
-N 2670 -230 2750 -230 {lab=VSS}
 N 1100 -200 1110 -200 {lab=VSS}
 N 1110 -200 1120 -200 {lab=VSS}
-N 1420 -200 1440 -200 {lab=VSS}
-N 2280 -150 2410 -150 {lab=VSS}
-N 1110 -140 1440 -140 {lab=VSS}
-N -2140 -120 -2130 -120 {lab=VSS}
-N -2130 -120 -1970 -120 {lab=VSS}
-N -1970 -120 -1810 -120 {lab=VSS}
+N 1420 -200 1430 -200 {lab=VSS}
+N 1430 -200 1440 -200 {lab=VSS}
+N 2280 -140 2420 -140 {lab=VSS}
+N 2420 -140 2670 -140 {lab=VSS}
+N 2670 -140 2750 -140 {lab=VSS}
+N -2140 -120 -2120 -120 {lab=VSS}
 N 60 -120 70 -120 {lab=VSS}
 N 70 -120 80 -120 {lab=VSS}
 N 740 -120 750 -120 {lab=VSS}
@@ -931,9 +929,8 @@ N -1820 -80 -1810 -80 {lab=VSS}
 N -1810 -80 -1800 -80 {lab=VSS}
 N -940 -80 -930 -80 {lab=VSS}
 N -930 -80 -920 -80 {lab=VSS}
-N 2670 -70 2900 -70 {lab=VSS}
-N 2900 -70 2910 -70 {lab=VSS}
-N -2270 -60 -2130 -60 {lab=VSS}
+N 2750 -80 2900 -80 {lab=VSS}
+N 2900 -80 2910 -80 {lab=VSS}
 N 1100 -40 1110 -40 {lab=VSS}
 N 1110 -40 1120 -40 {lab=VSS}
 N 2660 -40 2670 -40 {lab=VSS}
@@ -957,7 +954,7 @@ N 3070 160 3230 160 {lab=VSS}
 N 3230 160 3370 160 {lab=VSS}
 N 1110 170 1420 170 {lab=VSS}
 N 1420 170 1430 170 {lab=VSS}
-N -2440 200 -2420 200 {lab=VSS}
+N -2450 200 -2420 200 {lab=VSS}
 N -1460 200 -1450 200 {lab=VSS}
 N -1450 200 -1440 200 {lab=VSS}
 N -1300 200 -1290 200 {lab=VSS}
@@ -985,8 +982,7 @@ N 3070 200 3080 200 {lab=VSS}
 N 3220 200 3230 200 {lab=VSS}
 N 3230 200 3240 200 {lab=VSS}
 N -3260 230 -3250 230 {lab=VSS}
-N -2440 240 -2380 240 {lab=VSS}
-N -2380 240 -2270 240 {lab=VSS}
+N -2450 240 -2380 240 {lab=VSS}
 N -1980 240 -1970 240 {lab=VSS}
 N -1970 240 -1960 240 {lab=VSS}
 N -1820 240 -1810 240 {lab=VSS}
@@ -1024,7 +1020,7 @@ N -3100 300 -3010 300 {lab=VSS}
 N -2940 300 -2850 300 {lab=VSS}
 N -2780 300 -2760 300 {lab=VSS}
 N -2620 300 -2580 300 {lab=VSS}
-N -2580 300 -2440 300 {lab=VSS}
+N -2580 300 -2450 300 {lab=VSS}
 N -3240 320 -3140 320 {lab=VSS}
 N -2760 320 -2660 320 {lab=VSS}
 N 740 320 1100 320 {lab=VSS}
@@ -1120,32 +1116,32 @@ N -2620 330 -2620 350 {lab=VSS}
 N -2610 -440 -2610 -400 {lab=VSS}
 N -2610 -400 -2610 -390 {lab=VSS}
 N -2580 300 -2580 350 {lab=VSS}
-N -2440 200 -2440 240 {lab=VSS}
-N -2440 240 -2440 300 {lab=VSS}
+N -2450 -400 -2450 200 {lab=VSS}
+N -2450 200 -2450 240 {lab=VSS}
+N -2450 240 -2450 300 {lab=VSS}
 N -2380 230 -2380 240 {lab=VSS}
-N -2270 -400 -2270 -60 {lab=VSS}
-N -2270 -60 -2270 240 {lab=VSS}
 N -2140 -410 -2140 -400 {lab=VSS}
-N -2130 -440 -2130 -400 {lab=VSS}
-N -2130 -120 -2130 -60 {lab=VSS}
+N -2120 -440 -2120 -400 {lab=VSS}
+N -2120 -400 -2120 -240 {lab=VSS}
+N -2120 -240 -2120 -120 {lab=VSS}
 N -1980 430 -1980 450 {lab=VSS}
-N -1970 -120 -1970 -80 {lab=VSS}
+N -1970 -280 -1970 -240 {lab=VSS}
+N -1970 -240 -1970 -230 {lab=VSS}
+N -1970 -230 -1970 -80 {lab=VSS}
 N -1970 -80 -1970 80 {lab=VSS}
 N -1970 80 -1970 240 {lab=VSS}
 N -1970 240 -1970 400 {lab=VSS}
 N -1970 400 -1970 450 {lab=VSS}
-N -1870 -280 -1870 -230 {lab=VSS}
 N -1840 -250 -1840 -230 {lab=VSS}
 N -1820 430 -1820 450 {lab=VSS}
-N -1810 -230 -1810 -120 {lab=VSS}
-N -1810 -120 -1810 -80 {lab=VSS}
+N -1810 -230 -1810 -80 {lab=VSS}
 N -1810 -80 -1810 80 {lab=VSS}
 N -1810 80 -1810 240 {lab=VSS}
 N -1810 400 -1810 450 {lab=VSS}
 N -1700 -250 -1700 -230 {lab=VSS}
 N -1460 230 -1460 240 {lab=VSS}
 N -1450 -480 -1450 -440 {lab=VSS}
-N -1450 -440 -1450 -230 {lab=VSS}
+N -1450 -440 -1450 200 {lab=VSS}
 N -1450 200 -1450 240 {lab=VSS}
 N -1300 390 -1300 410 {lab=VSS}
 N -1290 -480 -1290 -440 {lab=VSS}
@@ -1179,35 +1175,35 @@ N 750 -120 750 200 {lab=VSS}
 N 750 200 750 240 {lab=VSS}
 N 1100 310 1100 320 {lab=VSS}
 N 1100 320 1100 330 {lab=VSS}
-N 1110 -390 1110 -200 {lab=VSS}
-N 1110 -200 1110 -140 {lab=VSS}
-N 1110 -140 1110 -40 {lab=VSS}
+N 1110 -390 1110 -260 {lab=VSS}
+N 1110 -260 1110 -200 {lab=VSS}
+N 1110 -200 1110 -40 {lab=VSS}
 N 1110 -40 1110 120 {lab=VSS}
 N 1110 120 1110 170 {lab=VSS}
 N 1110 170 1110 280 {lab=VSS}
 N 1110 280 1110 320 {lab=VSS}
 N 1240 -410 1240 -390 {lab=VSS}
-N 1370 -600 1370 -390 {lab=VSS}
 N 1420 150 1420 170 {lab=VSS}
+N 1430 -260 1430 -200 {lab=VSS}
 N 1430 120 1430 170 {lab=VSS}
 N 1430 170 1430 240 {lab=VSS}
-N 1440 -200 1440 -140 {lab=VSS}
+N 1600 -600 1600 -390 {lab=VSS}
 N 1660 230 1660 240 {lab=VSS}
 N 1660 240 1660 250 {lab=VSS}
 N 1670 10 1670 40 {lab=VSS}
 N 1670 40 1670 200 {lab=VSS}
 N 1670 200 1670 240 {lab=VSS}
-N 2280 -170 2280 -150 {lab=VSS}
-N 2280 -150 2280 10 {lab=VSS}
-N 2410 -280 2410 -150 {lab=VSS}
-N 2500 -280 2500 -230 {lab=VSS}
+N 2280 -170 2280 -140 {lab=VSS}
+N 2280 -140 2280 10 {lab=VSS}
+N 2420 -280 2420 -140 {lab=VSS}
 N 2660 -10 2660 10 {lab=VSS}
-N 2670 -230 2670 -70 {lab=VSS}
-N 2670 -70 2670 -40 {lab=VSS}
+N 2670 -140 2670 -40 {lab=VSS}
 N 2670 -40 2670 10 {lab=VSS}
-N 2750 -280 2750 -230 {lab=VSS}
-N 2900 -90 2900 -70 {lab=VSS}
-N 2910 -120 2910 -70 {lab=VSS}
+N 2750 -280 2750 -140 {lab=VSS}
+N 2750 -140 2750 -80 {lab=VSS}
+N 2900 -90 2900 -80 {lab=VSS}
+N 2900 -80 2900 -70 {lab=VSS}
+N 2910 -120 2910 -80 {lab=VSS}
 N 3070 -440 3070 10 {lab=VSS}
 N 3070 10 3070 160 {lab=VSS}
 N 3070 160 3070 200 {lab=VSS}
@@ -1263,12 +1259,12 @@ N -3320 600 -3320 640 {lab=WKD1}
 N -3320 640 -3320 760 {lab=WKD1}
 N -40 -440 20 -440 {lab=WKDB}
 N 640 -440 700 -440 {lab=WKDB}
-N -3100 680 -40 680 {lab=WKDB}
-N -40 680 640 680 {lab=WKDB}
-N -3100 630 -3100 680 {lab=WKDB}
-N -3100 680 -3100 730 {lab=WKDB}
-N -40 -440 -40 680 {lab=WKDB}
-N 640 -440 640 680 {lab=WKDB}
+N -3100 640 -40 640 {lab=WKDB}
+N -40 640 640 640 {lab=WKDB}
+N -3100 630 -3100 640 {lab=WKDB}
+N -3100 640 -3100 730 {lab=WKDB}
+N -40 -440 -40 640 {lab=WKDB}
+N 640 -440 640 640 {lab=WKDB}
 N -60 -120 20 -120 {lab=WKE}
 N 620 -120 700 -120 {lab=WKE}
 N -3700 250 -3540 250 {lab=WKE}
