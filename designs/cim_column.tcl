@@ -93,8 +93,10 @@ set design(pair_crossings)       {{ss -40 1.14} {ff 125 1.14}}
 # ---------------------------------------------------------------- bias cell
 # The VBN driver's loop capacitor, the capacitor that holds the loop in hold,
 # the cascode gate's capacitor and the filter of VREF's sink, in F. The
-# sections drive VBN while SAMPLE is high, one unit current each; the boosts
-# feed NB and NC in bias units through the first track after power-down.
+# sections drive VBN in the first track after power-down, one unit current
+# each, and the boosts feed NB and NC in bias units through the same track.
+# The loop capacitor is large enough that the keeper's pole on the VBN line
+# stays above the loop's crossing once the sections are off.
 set design(bias_loop_cap)        0.5e-12
 set design(bias_hold_cap)        1e-12
 set design(bias_cascode_cap)     0.5e-12

@@ -24,9 +24,11 @@ NAME = "cim_bias"
 # in the second row. The copy string ends the fifth row so that the loop
 # node's devices stay near CX's trunk; with the string ahead of them, X
 # ran 27 um beside VBN and coupled 8.8 fF to it in the extracted cell. The
-# replica's two strings share R in the middle of the sixth row, and the
-# dump regulator's loads lead the seventh row under its amplifier,
-# follower and clamps in the top row, which keeps DG short.
+# keeper's unit string and the replica's two strings share one diffusion
+# in the sixth row, the strings meeting at R. The dump regulator's mirror
+# and its supply switch lead the seventh row under its pair and follower in
+# the top row, which keeps DG short, and the standing sink and the clamps
+# end the third row, as the top row would reach CH's plate.
 ROWS = (
     ("nmos", "MLI1+MLI3 MLN1+MLN2+MLH2+MLH1 MLW2+MLW6+MLW5+MLH5 MLW1 MLWC MLE1+MLE2+MLE5 MLD1+MLD3 MLD5 "
              "~MCS2 MBD ~MBS2 MNB MNBC MVFS"),

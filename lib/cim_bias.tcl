@@ -820,6 +820,11 @@ proc cim_bias::full_scale_bench {sizes design} {
         }
         lappend instances $instance
     }
+
+    # The bench source's own 10 fF. Without it two to four samples of forty stopped over the write
+    # for a time step too small at the source's node; with it they ran, and a sample that ran
+    # before moved by less than 0.001% of IREF.
+    lappend instances [dict create name cirefs symbol devices/capa.sym props {value 10f m 1} pins {p IREFS m 0}]
     set codes [dict get $design codes]
     set iref [dict get $design lsb]
     # The default solver, as KLU failed to step some mismatch samples over the write.

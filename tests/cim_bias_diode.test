@@ -103,12 +103,18 @@ namespace eval ::cim_bias::diode {
     variable dumped [run plain_tied [cim_bias::bench_deck $sizes $design $typical $stack [dict merge [plain] [tied]] \
         {{echo "@fig finished 1"}}]]
 
-    test cim_bias_diode-1.1 {with a plain diode on VBN and DUMP tied to VDD, the steps leave I_BL over 0.1% off} -body {
-        expr {[dict get $dumped vbn_step_pct] > 0.1}
+    # The step to code 16 comes 700 ns after the first track, where the plain
+    # diode's slow wake still runs; the two later steps show the dump line.
+    proc late_steps {figures} {
+        return [expr {max([dict get $figures step_fall_pct], [dict get $figures step_pattern_pct])}]
+    }
+
+    test cim_bias_diode-1.1 {with a plain diode on VBN and DUMP tied to VDD, the steps after the wake leave I_BL over 0.1% off} -body {
+        expr {[late_steps $dumped] > 0.1}
     } -result 1
 
-    test cim_bias_diode-1.4 {with a plain diode on VBN, the regulated dump line leaves the steps closer than DUMP tied to VDD} -body {
-        expr {[dict get $bench vbn_step_pct] < [dict get $dumped vbn_step_pct]}
+    test cim_bias_diode-1.4 {with a plain diode on VBN, the regulated dump line leaves the later steps under a half of those with DUMP tied to VDD} -body {
+        expr {[late_steps $bench] < 0.5 * [late_steps $dumped]}
     } -result 1
 
     test cim_bias_diode-1.2 {with a plain diode on VBN, I_BL is not in its band at the end of the first track} -body {

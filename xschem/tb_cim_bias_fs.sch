@@ -166,6 +166,9 @@ C {lab_pin.sym} 440 1680 0 0 {name=l127 lab=INH}
 C {lab_pin.sym} 440 1700 0 0 {name=l128 lab=INH}
 C {lab_pin.sym} 440 1720 0 0 {name=l129 lab=INH}
 C {lab_pin.sym} 440 1740 0 0 {name=l130 lab=INH}
+C {devices/capa.sym} 840 1400 0 0 {name=cirefs value=10f m=1}
+C {lab_pin.sym} 840 1370 0 0 {name=l131 lab=IREFS}
+C {lab_pin.sym} 840 1430 0 0 {name=l132 lab=0}
 C {devices/code_shown.sym} 1320 0 0 0 {name=models only_toplevel=true value=".lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ"}
 C {devices/code_shown.sym} 1920 0 0 0 {name=measures only_toplevel=true value=".param vdd=1.2

@@ -8,10 +8,10 @@ The first product is the block cim_column: 16 one-bit cells that each sink 1 uA 
 
 | Cell | State | Datasheet |
 |---|---|---|
-| cim_bitcell | sized, schematic, layout, bench | docs/cim_bitcell.md |
+| cim_bitcell | sized, schematic, layout, bench; steers its unit current to BL or to DUMP | docs/cim_bitcell.md |
 | cim_bitcell_stack | 16 cim_bitcell stacked, a check of the tiling | docs/cim_bitcell.md |
 | si_pair | sized, schematic (two si_cell), layout with its guard rings, bench and rows on the extracted pair | docs/si_pair.md |
-| cim_bias | sized, schematic, layout, bench and rows on the extracted cell with the extracted stack | docs/cim_bias.md |
+| cim_bias | sized, schematic, layout, bench and rows on the extracted cell with the extracted stack; holds the dump line | docs/cim_bias.md |
 | cim_readout, cim_column | not built yet | |
 
 ## 2. Set-up

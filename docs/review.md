@@ -7,7 +7,7 @@ The design review of the plan (Design review of the plan, section 2) gave eight 
 | No. | Finding | State | Covered by |
 |---|---|---|---|
 | R1 | The regulating NMOS pair cannot drive the PMOS cascode gate. | covered on the schematic | The regulating amplifier is NMOS followers, an NMOS pair and a PMOS second stage. The size step's report (build/sizes/si_pair.report, section 5) gives the cascode gate against the second stage's output range at every code, at the nine points and at the two 1.14 V crossings: 0.521 V to 0.874 V, at least 0.42 V above the bottom and 0.14 V under the top, with A_reg of 317 to 355. The extracted pair meets its four rows at the nine points (si_pair datasheet, section 7). |
-| R2 | The bitline current could not be measured, and H had the wrong sign. | in part | cim_bitcell has its own VSSC port, and its bench takes the unit current as the current out of VSSC at every corner (rows unit_current, unit_change). H and its sign come with the read-out bench (step 3). |
+| R2 | The bitline current could not be measured, and H had the wrong sign. | in part | cim_bitcell has its own VSSC and DUMP ports. The bias benches read the bitline current as I(VSSC) - I(VDDC) at every corner (rows full_scale, readout_vbn_step), and the bitcell's bench reads it at BL's own source (rows unit_current, unit_change, off_current). H and its sign come with the read-out bench. |
 | R3 | The bitline swings with code, and the unit sources turn it into INL. | covered on the schematic | The unit source is sized for a change of at most 0.8% over VBL plus or minus 25 mV at all nine points, and the row unit_change holds the extracted cell to 1%. The pair's input amplifier holds the bitline at 0.495 V to 0.503 V at every code and point in the size step's report, and the loading error gout/gin is at most 7.6e-4. |
 | R4 | The headroom was worked at the wrong corner. | covered on the schematic | The bitcell and the pair are worked at all nine points, and the pair also at ss, -40 C, 1.14 V and ff, 125 C, 1.14 V. The pair's report gives every device's saturation margin at every code (least 4 mV and 5 mV, J's unit device and the input amplifier's tail) and the current table of each point: 27.96 uA to 29.74 uA in hold with the held output, which leaves less than the plan's share for the bias cell at the hot points (si_pair datasheet, section 5). J of 4 uA is kept; the memory's overdrive at J is 0.051 V or more, under the plan's twice Vds1, for the reasons in the si_pair datasheet, section 4. |
 | R5 | The lvs-kit target passed mismatching cells. | covered | `make lvs-kit` passes only on the deck's match line, and `make test-lvs-kit` requires a netlist with one changed width to fail. Both run in CI. |
@@ -17,19 +17,22 @@ The design review of the plan (Design review of the plan, section 2) gave eight 
 
 ## 2. Findings of the read-out review and its probes
 
-The review of the read-out and the feasibility probes (Design review of the plan, sections 5 and 6) gave findings R9 to R23. The table below holds those that the pair and the bias cell cover; the others come with the read-out. The runs are on the extracted pair unless the row says otherwise, and the figures are those of the si_pair datasheet, section 7.
+The review of the read-out, the feasibility probes and the review of the built parts (Design review of the plan, sections 5 to 7) gave findings R9 to R32. The table below holds those that the pair and the bias cell cover; the others come with the read-out. The runs are on the extracted pair unless the row says otherwise, and the figures are those of the si_pair datasheet, section 7.
 
 | No. | Finding | State | Covered by |
 |---|---|---|---|
 | R9 | VBN cannot wake within 500 ns, and H_ref is taken before it settles. | covered by a bench-side copy; the driver's wake not met | tests/cim_bias_diode.test runs the bias bench with the plain diode of the probe on VBN at tt, 27 C: I_BL takes 1.87 us to come within 1% of its value 2.3 us after t0, against the probe's 1.8 us. The cell's driver brings I_BL within 0.1% by 227 ns to 286 ns at four of the nine points on the extracted cell and not within the 300 ns track at five; the row readout_bias_wake is listed in signoff/pending (cim_bias datasheet, section 7). H_ref comes with the read-out's wake bench. |
-| R10 | Every sample kicks VBN. | covered by a bench-side copy; met at 5 of 9 points | The same copy shows I_BL 10.8% off at half the track after 16 inputs rise. The driver holds I_BL within 0.1% of 16 uA from half the track time after a step from code 0 to 16 and from 16 to 8 at 5 of the 9 points on the extracted cell, 0.175% at worst (ss, 125 C), and at 8 of 9 on the schematic; the row readout_vbn_step is listed in signoff/pending. |
+| R10 | Every sample kicks VBN. | removed by steering; the step row not met | The bitcells steer their unit current (cim_bitcell datasheet, section 1), so the inputs no longer move the units' channel charge: the bench-side copy with a plain diode on VBN in tests/cim_bias_diode.test reads 0.014% and 0.003% of full scale after the steps to codes 8 and 12 at tt, 27 C on the schematic, where the switched stack of the first cell gave 10.8%. With the cell's own driver the extracted cell reads 0.04% to 0.21% after those steps and 0.19% to 0.64% after the step to code 16, for the causes in the cim_bias datasheet, section 10; the row readout_vbn_step is listed in signoff/pending. |
 | R11 | Switch leakage with a rail across it droops the held gate. | covered on the extracted pair | No device on a held gate has a rail across it in hold, and both cells go through the same phases (si_pair datasheet, section 9). The row pair_droop reads the droop with the bitline side in hold and OUTN at 0.4 V and at 0.8 V: 0.367% of full scale at ff, 125 C. tests/si_pair_hold.test is a bench-side copy that pulls A, the far side of S2, to VSS in hold: at ff, 125 C on the schematic the droop rises from 0.34% to 0.71% in the memory cell and from 0.26% to 0.63% in the reference cell, and the test requires 1.5 times or more. |
-| R17 | The VBN driver fits only just, and its followers' offset goes to every unit current. | measured; budget and 3 sigma not met | The followers sit inside the replica loop, so their offset does not reach VBN. full_scale is 0.026% to 0.868% at the nine points on the extracted cell; forty mismatch samples give a mean plus 3 sigma of 2.16% from the single-unit replica (row readout_full_scale_3sigma, listed). The cell draws 4.8 uA to 6.0 uA with IREF in hold and 19.7 uA to 24.6 uA in track against shares of 2.5 uA and 17.5 uA; no driver built here fits, and the steering cell of the plan is not taken up (cim_bias datasheet, section 10). |
+| R17 | The VBN driver fits only just, and its followers' offset goes to every unit current. | measured; 3 sigma met, hold budget not met | The followers sit inside the replica loop, so their offset does not reach VBN. The replica is two strings of four unit devices, four times a unit's gate area: full_scale is 0.052% to 0.784% at the nine points on the extracted cell, and forty mismatch samples give a mean plus 3 sigma of 1.30% (row readout_full_scale_3sigma, met; 2.16% with the one-unit replica before). The cell draws 4.10 uA to 5.18 uA with IREF in hold and 4.07 uA to 5.15 uA in track against shares of 2.5 uA and 17.5 uA (cim_bias datasheet, sections 7 and 10). |
 | R18 | Trapezoidal integration hides the bitline current. | covered | The bias benches run with Gear integration, as the pair's and the bitcell's do. |
 | R14 | A single-stage regulating amplifier leaves the output resistance short. | covered on the extracted pair | The regulating amplifier has two stages behind followers. The row pair_held_error reads H with the outputs at (0.8, 0.4) V and (0.4, 0.8) V besides the equal pairs: 0.66% at worst, at tt and ff, -40 C, and the reading at (0.8, 0.4) V is the worst at every point. The cell's predicted rout of 7.8 MOhm to 14 MOhm is set by J, and tests/si_pair_predictions.test compares it with an AC run (ratio 1.21). |
 | R15 | Droop at ff, 125 C was twice its share with the two gates at different voltages. | covered on the extracted pair | The row pair_droop: 0.367% at ff, 125 C against half of 1%; the schematic gives 0.337%. |
 | R19 | The memory's own gate current, not switch leakage, sets the droop. | covered on the extracted pair | The memory is 20u/1u as four units, at a lower gate-source voltage at full scale. The size step predicts -62.6 nA of droop at ff, 125 C, the transient of tests/si_pair_predictions.test agrees within a ratio of 0.90, and pair_droop measures 0.367%. |
 | R21 | At ss, 125 C the cell missed held error for a cause not known then. | covered on the extracted pair | The si_pair datasheet, section 7, explains it: the probe's input loop had little phase margin with the regulating loop at its crossover, and this pair's regulating loop crosses at four times the input loop's crossover. ss, 125 C gives 0.394% on the schematic and 0.640% extracted. On an earlier version of the layout the same cause came back at every point through 1.65 fF from D onto the regulating amplifier's first-stage output: the input loop rang at about 8 MHz and the held error reached 4.58% at ff, 27 C, until the routing kept aggressors off that node. |
+| R26 | The built pair and bias cell overran the budget. | for the bias cell: track met, hold not met | Steering took the eleven sections out of steady tracking, and they now run in the first track after power-down only. The extracted cell draws 4.07 uA to 5.15 uA with IREF in track (row readout_bias_current_track, met) and 4.10 uA to 5.18 uA in hold (row readout_bias_current_hold, listed with three recorded attempts in the cim_bias datasheet, section 10). The pair's share is the pair's own re-sizing. |
+| R27 | Steering removes the VBN kick only with a dump line held at the bitline's level. | covered by a bench-side copy; the dump level not met at 3 of 9 points | The bitcell's dump path is two switches of the bitline path's sizes, and the bias cell holds DUMP with an NMOS follower from VDDC inside an amplifier loop referenced to VBL. tests/cim_bias_diode.test ties DUMP to VDDC in a bench-side copy with a plain diode on VBN: the steps to codes 8 and 12 read 0.073% and 0.122% at tt, 27 C on the schematic, against 0.014% and 0.003% with the regulator, and the test requires over 0.1% and at least twice the regulated figure. The size step predicts the gap of a unit's drain between its two states (-4.77 mV at tt, 27 C, code 0) and the bench measures -4.40 mV (ratio 0.92). The row readout_dump_level holds DUMP within 10 mV of VBL: 9.4 mV at worst in the steady windows of the extracted cell, 10.7 mV to 44 mV in the window after the wake at three points (listed). |
+| R28 | Steering broke the definition of the bitline current. | covered | The pins VDDC and VSSC make the bitline current I(VSSC) - I(VDDC) in both bias benches. tests/cim_bias.test runs the bench's lines on planted currents: a dump line that carries 8 uA leaves I_BL as planted, a leak of 0.4 uA from DUMP into BL shows as a full scale 2.5% low, which fails, and a deck with no VDDC source fails. The full-scale bench's lines are tested the same way with the standing sink fed from VDDC. |
 | R23 | The wake needs every bias current within 0.5% of final before the sample, and VREF steady to 0.3 mV. | measured; not met | The row readout_bias_wake times J, the followers' sinks and the tails of the pair's stand-ins against 0.5% in ratio up to the end of the first track, and VREF against 0.3 mV up to the first read: 328 ns to 365 ns on the extracted cell, VREF being the last at every point. J and the sinks are not inside 0.5% by the end of the first 300 ns track at any point; NB carries 1.8 pF of the pair's gates. |
 
 ## 3. Cases of the second review
@@ -65,3 +68,11 @@ The times below were taken on the 8-core machine of this project on one run each
 | .ci/run on a fresh clone with an empty HOME, all stages, with the bias cell | 10 min 3 s | 44.4 core-min |
 | `trumirrorsizer size designs/cim_column.tcl`, with the bias cell | 34 s | 2.5 core-min |
 | `trumirrorsizer schematics`, with the routing of cim_bias | 78 s | 1.3 core-min |
+| the bias bench at nine points on the schematic with the steering stack and dump regulator, `signoff sim signoff/cim_column.toml bias biasfs --schematic --at temp=-40,27,125 -j 4`, with 40 full-scale samples | 4 min 47 s | 17.6 core-min |
+| one bias bench on the schematic at tt, 27 C, 13.6 us with three steps | 45 s | 0.75 core-min |
+| the full-scale bench at nine points and 40 mismatch samples on the extracted cell, `signoff sim signoff/cim_column.toml biasfs --samples 40` | 4 min 10 s | 29.8 core-min |
+| `signoff run signoff/cim_column.toml -v`, whole, with the steering stack and the dump regulator | 8 min 38 s | 54.6 core-min |
+| `tclsh tests/all.tcl` | 5 min 14 s | 5.2 core-min |
+| one bias bench on the extracted cell and stack, tt, 27 C, within the whole sign-off (times of its deck and log) | 64 s | about 1.1 core-min |
+| one full-scale bench on the extracted cell and stack, tt, 27 C, within the whole sign-off | 43 s | about 0.7 core-min |
+| one bitcell bench on the extracted steering cell, tt, 27 C (ngspice's own count) | 3.2 s | 3.2 s |
