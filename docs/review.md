@@ -76,3 +76,4 @@ The times below were taken on the 8-core machine of this project on one run each
 | one bias bench on the extracted cell and stack, tt, 27 C, within the whole sign-off (times of its deck and log) | 64 s | about 1.1 core-min |
 | one full-scale bench on the extracted cell and stack, tt, 27 C, within the whole sign-off | 43 s | about 0.7 core-min |
 | one bitcell bench on the extracted steering cell, tt, 27 C (ngspice's own count) | 3.2 s | 3.2 s |
+| .ci/run on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it, all stages, with the steering stack and the dump regulator (commit fd6f2ca) | 16 min 5 s | 71.4 core-min |
