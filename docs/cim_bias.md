@@ -116,7 +116,7 @@ Over the nine points the prediction runs from -7.68 mV (ss, 27 C, code 0) to 4.7
 
 layout/cim_bias.py draws the cell through the kit's SG13_dev PCells from build/netlists/cim_bias.spice and the sizes. It measures 99.1 um by 76.66 um; signoff's area figure is 7597 um2, against 5471 um2 before the steering change. Eight rows of devices run under a band of the four capacitors. The logic and the divider stand at the left of the two lowest rows, each divider device in an n-well of its own tied to its source, and the PB mirrors with their switches fill the fourth row. The copy string ends the fifth row. The keeper's sink and the replica's two strings share one diffusion in the sixth row, and the dump regulator's mirror leads the seventh row under its pair and follower in the top row, which keeps DG short. DUMP, VDDC and VSSC are labelled on Metal4 at the cell's bottom edge. DG and DUMP are kept a free track from the logic nets and switched drains, as the loop node, the held nodes, VBN, NB, NC, PB and VREF are. The extracted netlist holds 562 fF of wiring.
 
-The cell passes signoff's drc, lvs (121 devices and 16 ports) and pex, and `make lvs-kit` matches it. The taps are drawn as plain tap diffusion, not the kit's ntap1 and ptap1 cells.
+The cell passes signoff's drc, lvs (119 devices of the schematic, 16 ports) and pex, and `make lvs-kit` matches it. The taps are drawn as plain tap diffusion, not the kit's ntap1 and ptap1 cells.
 
 ## 7. Bench and rows
 
