@@ -821,15 +821,16 @@ proc cim_bias::full_scale_bench {sizes design} {
         lappend instances $instance
     }
 
-    # The bench source's own 10 fF. Without it two to four samples of forty stopped over the write
-    # for a time step too small at the source's node; with it they ran, and a sample that ran
-    # before moved by less than 0.001% of IREF.
+    # The bench source's own 10 fF, which let two samples of one extraction through.
     lappend instances [dict create name cirefs symbol devices/capa.sym props {value 10f m 1} pins {p IREFS m 0}]
     set codes [dict get $design codes]
     set iref [dict get $design lsb]
-    # The default solver, as KLU failed to step some mismatch samples over the write.
-    set measures [list ".param vdd=[dict get $design vdd]" ".option method=gear reltol=1e-4 rshunt=1e12" \
-        ".control" [format "tran 0.1n %.1fn 0 5n" $end] \
+    # The default solver, as KLU failed to step some mismatch samples over the write. With steps
+    # of up to 5 ns and the default gmin, one to four samples of forty, which samples depending on
+    # the extraction, stopped over the write for a time step too small at IREF's source node;
+    # steps of up to 2 ns and a gmin of 1e-11 let the failing ones through.
+    set measures [list ".param vdd=[dict get $design vdd]" ".option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11" \
+        ".control" [format "tran 0.1n %.1fn 0 2n" $end] \
         "let ibl = i(vvssc) + i(vvddc)" \
         [format "meas tran ibl_f avg ibl from=%.1fn to=%.1fn" [expr {$end - 300}] $end] \
         "let full_scale_pct = abs(ibl_f / $codes - $iref) / $iref * 100" \

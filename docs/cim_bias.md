@@ -131,7 +131,7 @@ The bench benches/cim_bias.spice holds the cell with the stack of 16 steering bi
 | hold_ua, track_ua | the cell's supply current from VDD and IREF, averaged over a hold and over the last 240 ns of a track; VDDC is the column's |
 | pd_na | the cell's supply current and IREF 4.5 us into power-down |
 
-The bench benches/cim_bias_fs.spice writes the weights in power-down, wakes the cell with SAMPLE and all inputs high, and prints full_scale_pct = \|I_BL(16)/16 - IREF\| / IREF after 2.8 us, with I_BL = I(VSSC) - I(VDDC). Its IREF source carries 10 fF of its own. The forty mismatch samples run on it.
+The bench benches/cim_bias_fs.spice writes the weights in power-down, wakes the cell with SAMPLE and all inputs high, and prints full_scale_pct = \|I_BL(16)/16 - IREF\| / IREF after 2.8 us, with I_BL = I(VSSC) - I(VDDC). Its IREF source carries 10 fF of its own, and it runs with steps of at most 2 ns and a gmin of 1e-11: with 5 ns and the default gmin one to four samples of forty stopped over the write for a time step too small at that source's node, and which ones depended on the extraction. The forty mismatch samples run on it.
 
 The table below holds the figures of `signoff run signoff/cim_column.toml -v` on the extracted cell (RC) with the extracted stack (C), at the nine points, on the commit that cut the dump amplifier's load supply in power-down.
 
@@ -147,7 +147,7 @@ The table below holds the figures of `signoff run signoff/cim_column.toml -v` on
 | ff, 27 C | 0.184 | 0.376 | 0.149 | 0.054 | 2.3 | 385 | 4.23 | 4.19 | 0.447 | 0.922 |
 | ff, 125 C | 0.474 | 0.458 | 0.203 | 0.055 | 6.7 | 800 | 5.18 | 5.15 | 0.462 | 0.917 |
 
-The full-scale bench gives 0.052% to 0.784% at the nine points, worst at ff, 125 C. Forty mismatch samples at tt, 27 C give a mean plus 3 sigma of 1.30% (`signoff sim signoff/cim_column.toml biasfs --samples 40`, with the source's 10 fF); without that capacitor two of the forty samples stopped over the write for a time step too small at the source's node, and the run before gave 1.12% on the netlist before the dump amplifier's supply switch. The current in power-down at 27 C is 2.7 nA at tt, 0.7 nA at ss and 19.0 nA at ff, and 314 nA at ff, 125 C. The dump line sits within 10 mV of VBL in the steady windows at every point: 9.4 mV at worst, in the code 8 window at ss, 27 C. The larger figures of the table come from the code 0 window, which follows the wake by 700 ns: there DUMP still rises from its power-down clamp at tt, 125 C (44 mV at most, 6.4 mV on average) and sits 10.6 mV and 12.5 mV low on average at ss, 27 C and 125 C. The extracted cell holds DUMP about 2 mV to 4 mV lower than its schematic.
+The full-scale bench gives 0.052% to 0.784% at the nine points, worst at ff, 125 C. Forty mismatch samples at tt, 27 C give a mean plus 3 sigma of 1.30% (`signoff sim signoff/cim_column.toml biasfs --samples 40` with the bench's 2 ns steps and gmin); the CI run of fd6f2ca gave 1.30% with 5 ns steps, and an earlier netlist 1.12%. The current in power-down at 27 C is 2.7 nA at tt, 0.7 nA at ss and 19.0 nA at ff, and 314 nA at ff, 125 C. The dump line sits within 10 mV of VBL in the steady windows at every point: 9.4 mV at worst, in the code 8 window at ss, 27 C. The larger figures of the table come from the code 0 window, which follows the wake by 700 ns: there DUMP still rises from its power-down clamp at tt, 125 C (44 mV at most, 6.4 mV on average) and sits 10.6 mV and 12.5 mV low on average at ss, 27 C and 125 C. The extracted cell holds DUMP about 2 mV to 4 mV lower than its schematic.
 
 The rows are in the table below. Those not met stand in signoff/pending with these figures.
 

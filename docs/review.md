@@ -70,7 +70,8 @@ The times below were taken on the 8-core machine of this project on one run each
 | `trumirrorsizer schematics`, with the routing of cim_bias | 78 s | 1.3 core-min |
 | the bias bench at nine points on the schematic with the steering stack and dump regulator, `signoff sim signoff/cim_column.toml bias biasfs --schematic --at temp=-40,27,125 -j 4`, with 40 full-scale samples | 4 min 47 s | 17.6 core-min |
 | one bias bench on the schematic at tt, 27 C, 13.6 us with three steps | 45 s | 0.75 core-min |
-| the full-scale bench at nine points and 40 mismatch samples on the extracted cell, `signoff sim signoff/cim_column.toml biasfs --samples 40` | 4 min 10 s | 29.8 core-min |
+| the full-scale bench at nine points and 40 mismatch samples on the extracted cell, `signoff sim signoff/cim_column.toml biasfs --samples 40`, steps of at most 5 ns | 4 min 10 s | 29.8 core-min |
+| the same with steps of at most 2 ns and a gmin of 1e-11 | 6 min 56 s | 49.6 core-min |
 | `signoff run signoff/cim_column.toml -v`, whole, with the steering stack and the dump regulator | 8 min 38 s | 54.6 core-min |
 | `tclsh tests/all.tcl` | 5 min 14 s | 5.2 core-min |
 | one bias bench on the extracted cell and stack, tt, 27 C, within the whole sign-off (times of its deck and log) | 64 s | about 1.1 core-min |
