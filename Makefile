@@ -41,7 +41,8 @@ netlists: $(NETLISTS)
 $(NETLISTS) &: $(SIZES) lib/cells.tcl lib/xschem.tcl lib/si_pair.tcl lib/cim_bias.tcl
 	$(TCLSH) trumirrorsizer schematics
 
-BENCHES := benches/cim_bitcell.spice benches/si_pair.spice benches/cim_bias.spice benches/cim_bias_fs.spice
+BENCHES := benches/cim_bitcell.spice benches/si_pair.spice benches/cim_bias.spice benches/cim_bias_fs.spice \
+           benches/cim_bias_sleep.spice
 
 benches: $(BENCHES)
 

@@ -92,16 +92,18 @@ set design(pair_crossings)       {{ss -40 1.14} {ff 125 1.14}}
 
 # ---------------------------------------------------------------- bias cell
 # The VBN driver's loop capacitor, the capacitor that holds the loop in hold,
-# the cascode gate's capacitor and the filter of VREF's sink, in F. The
-# sections drive VBN in the first track after power-down, one unit current
-# each, and the boosts feed NB and NC in bias units through the same track.
-# The loop capacitor is large enough that the keeper's pole on the VBN line
-# stays above the loop's crossing once the sections are off.
+# the cascode gate's capacitor, and the capacitance outside the block on the
+# IREF pin that every bench puts there, in F. The sections drive VBN in the
+# first track after power-down, one unit current each, and the boosts feed
+# NB and NC in bias units through the same track. Two sections keep that
+# track within the bias cell's track share at ff, 125 C. The loop capacitor
+# is large enough that the keeper's pole on the VBN line stays above the
+# loop's crossing once the sections are off.
 set design(bias_loop_cap)        0.5e-12
 set design(bias_hold_cap)        1e-12
 set design(bias_cascode_cap)     0.5e-12
-set design(bias_filter_cap)      0.5e-12
-set design(bias_sections)        11
+set design(bias_pin_cap)         0.3e-12
+set design(bias_sections)        2
 set design(bias_boost)           8
 set design(bias_cascode_boost)   4
 

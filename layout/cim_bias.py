@@ -19,47 +19,54 @@ NAME = "cim_bias"
 # draws the devices A and B on one diffusion, joined where they share a
 # net, and ~ mirrors the piece. Every unit of a device is a finger of its
 # piece. Each divider device sits in a well of its own, tied to its source.
-# The logic stands at the left of the two lowest rows and each PB mirror's
-# switch beside it, but for MNFS: its gate WKEB keeps out of PB's channel
-# in the second row. The copy string ends the fifth row so that the loop
-# node's devices stay near CX's trunk; with the string ahead of them, X
-# ran 27 um beside VBN and coupled 8.8 fF to it in the extracted cell. The
-# keeper's unit string and the replica's two strings share one diffusion
-# in the sixth row, the strings meeting at R. The dump regulator's mirror
-# and its supply switch lead the seventh row under its pair and follower in
-# the top row, which keeps DG short, and the standing sink and the clamps
-# end the third row, as the top row would reach CH's plate.
+# The logic stands at the left of the two lowest rows. The PB mirrors
+# drive their lines directly in the fourth row; the wake feeds' switches
+# and their power-down clamps stand in the second row, out of PB's channel.
+# MXP and MHS lead the fourth row, as S comes up at the
+# cell's left edge; with them at the row's end, S ran 56 um beside PB in
+# its gate channel and coupled 3.5 fF to it in the extracted cell. The copy
+# string ends the fifth row so that the loop node's devices stay near CX's
+# trunk; with the string ahead of them, the loop node ran 27 um beside VBN
+# and coupled 8.8 fF to it. The keeper's unit string and the replica's two
+# strings share one diffusion in the sixth row, the strings meeting at R.
+# The dump regulator's pair, follower, standing sink and clamps fill the
+# seventh row under its mirror and supply switch in the top row, which
+# keeps DG short. MDEC and MDTC, which clamp DE and DT in power-down, share
+# one diffusion between MDT and the pair. At the row's left end, PD's gate
+# track ran 18 um over VBN's track in the sixth row's drain channel and
+# coupled 1.4 fF to it in the extracted cell. The top row is the PMOS one,
+# as the pair and the follower would reach CH's plate.
 ROWS = (
-    ("nmos", "MLI1+MLI3 MLN1+MLN2+MLH2+MLH1 MLW2+MLW6+MLW5+MLH5 MLW1 MLWC MLE1+MLE2+MLE5 MLD1+MLD3 MLD5 "
+    ("nmos", "MLI1+MLI3 MLN1+MLN2+MLH1+MLH2 MLW2+MLW6+MLW5+MLH5 MLW9 MLW1 MLWC MLE1+MLE2+MLE5 MLD1+MLD3 MLD5 "
              "~MCS2 MBD ~MBS2 MNB MNBC MVFS"),
-    ("pmos", "MLI2+MLI4 MLN3+MLN4+MLH3+MLH4+MLH6 MLW3+MLW4+MLW8+MLW7 MLE3+MLE4+MLE6 MLD2+MLD4 MLD6 "
-             "MDS MKD MCS1 MCS3 MBS1+MBS3 MNFS MDV5 MDV4 MDV3 MDV2 MDV1 MDV0"),
-    ("nmos", "MVF MVCD MVB1+MVB2 MVB3 MRSW MNCC MNC MCD MDK MDGC+MDC"),
-    ("pmos", "MMVC MVCS MMNC MNCW MMNF+MPB MPBS MMBB+MMCB MMNB MNBW MXP+MHS MIP MRR"),
-    ("nmos", "MRS MNSS MSK MVC ~MF+MK MC MRP MIS MCP1+MCP2+MCP3+MCP4"),
+    ("pmos", "MLI2+MLI4 MLN5+MLN3+MLN4+MLH3+MLH4+MLH6 MLW3+MLW4+MLW8+MLW7 MLE3+MLE4+MLE6 MLD2+MLD4 MLD6 "
+             "MDS MKD MCS1 MCSC MCS3 MBS1+MBS3 MBSC MNFS MNFC MDV5 MDV4 MDV3 MDV2 MDV1 MDV0"),
+    ("nmos", "MVF MVCD MVCC MVB1+MVB2 MVB3 MRSW MNCC MNC MCD"),
+    ("pmos", "MXP+MHS MMVC MVCP MVCT MMNC MMNF+MPB MPBC MPBS MPBP MMBB+MMCB MMNB MRR"),
+    ("nmos", "MRS MNSS MSK MVC ~MF+MK MC MRP MCP1+MCP2+MCP3+MCP4"),
     ("nmos", "MKS1+MKS2+MRA4+MRA3+MRA2+MRA1+MRB1+MRB2+MRB3+MRB4"),
-    ("pmos", "MDL1+MDL2 MDE MRF1+MRF2+MRF3+MRF4"),
-    ("nmos", "MDT ~MDA1+MDA2 MDF"),
+    ("nmos", "MDT MDEC+MDTC ~MDA1+MDA2 MDF ~MDGC+MDC MDK"),
+    ("pmos", "MDL1+MDL2 MDE"),
 )
 
 # Capacitors from the left, top plates toward the cell's top. The last and
 # tallest hangs down beside the top row, which stands under the others.
-CAPACITORS = ("CVC", "CRF", "CX", "CH")
+CAPACITORS = ("CVC", "CX", "CH")
 
 # Devices whose sizes the sizes file gives by role, checked against the netlist
-ROLES = (("CX", "loop_cap"), ("CH", "hold_cap"), ("CVC", "cascode_cap"), ("CRF", "filter_cap"),
+ROLES = (("CX", "loop_cap"), ("CH", "hold_cap"), ("CVC", "cascode_cap"),
          ("MF", "section"), ("MSK", "section_sink"))
 
 # The phases and the wake logic: SAMPLE and PD, then S, SB, HB, H, WK, WKB,
-# WKE, WKEB, WKD, WKDB and PDB by their drivers' drains, and the switched
-# drains of MDS, MBS1 and MCS1.
-AGGRESSORS = ("MLI3.d MLN1.d MLH1.d MLH5.d MLW1.d MLW5.d MLE1.d MLE5.d MLD3.d MLD5.d MLI1.d "
+# WKE, WKEB, WKD, WKDB, PDB and LNM by their drivers' drains, and the
+# switched drains of MDS, MBS1 and MCS1.
+AGGRESSORS = ("MLI3.d MLN1.d MLH2.d MLH5.d MLW1.d MLW5.d MLE1.d MLE5.d MLD3.d MLD5.d MLI1.d MLN2.d "
               "MDS.d MBS1.d MCS1.d", "PD SAMPLE")
 
-# The loop node of the VBN driver, the held node, the cascode gate, the
-# filtered node, the dump follower's gate and the outputs. DUMP is among
+# The loop node of the VBN driver, which is the IREF pin, the held node,
+# the cascode gate, the dump follower's gate and the outputs. DUMP is among
 # them, as its trunk runs the cell's height past the switched drains.
-SENSITIVE = ("MC.d CH.top CVC.top CRF.top MDF.g", "VBN NB NC PB VREF DUMP")
+SENSITIVE = ("MC.d CH.top CVC.top MDF.g", "VBN NB NC PB VREF DUMP")
 
 # ---------------------------------------------------------------- drawing
 FINGER_MAX = 1.00           # widest finger; wider units are split

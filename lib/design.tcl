@@ -12,7 +12,7 @@ namespace eval design {
         pair_vds1 pair_bias_unit pair_sink_units pair_memory_length
         pair_memory_finger pair_memory_vov pair_attenuation pair_hold_ratio pair_cascode_gain
         pair_margin pair_sink_margin pair_bitline_cap pair_diode pair_track pair_fine pair_gap
-        pair_read bias_loop_cap bias_hold_cap bias_cascode_cap bias_filter_cap bias_sections
+        pair_read bias_loop_cap bias_hold_cap bias_cascode_cap bias_pin_cap bias_sections
         bias_boost bias_cascode_boost bias_track bias_in_hold bias_hold_share bias_track_share bias_pd_share
     }
     variable lists   {

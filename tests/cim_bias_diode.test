@@ -39,7 +39,7 @@ proc ::cim_bias::diode::unit {} {
 # lines stay.
 proc ::cim_bias::diode::plain {} {
     set unit [unit]
-    return [dict create MC [list {VMCS X VBN 0}] MXP {} MF {} MK {} MSK {} MKS {} CX {} CH {} MHS {} \
+    return [dict create MC [list {VMCS IREF VBN 0}] MXP {} MF {} MK {} MSK {} CX {} CH {} MHS {} \
         MRA1 [list "XMRA1 VBN VBN RA1 VSS sg13_lv_nmos $unit"] \
         MRB1 [list "XMRB1 VBN VBN RB1 VSS sg13_lv_nmos $unit"]]
 }
@@ -86,7 +86,7 @@ proc ::cim_bias::diode::wake_lines {} {
     variable rise
     set end [expr {$rise + 1200}]
     return [list \
-        "let err_wake = abs(ibl / ibl_f - 1) * 100" \
+        "let err_wake = abs(ibl / ibl_rise - 1) * 100" \
         [format "meas tran wake_10pct when err_wake=10 fall=last from=%.1fn to=%.1fn" $t0 $end] \
         [format "meas tran wake_1pct when err_wake=1 fall=last from=%.1fn to=%.1fn" $t0 $end] \
         [format "let wake_1pct_ns = (wake_1pct - %.1fe-9) * 1e9" $t0] \
@@ -103,8 +103,8 @@ namespace eval ::cim_bias::diode {
     variable dumped [run plain_tied [cim_bias::bench_deck $sizes $design $typical $stack [dict merge [plain] [tied]] \
         {{echo "@fig finished 1"}}]]
 
-    # The step to code 16 comes 700 ns after the first track, where the plain
-    # diode's slow wake still runs; the two later steps show the dump line.
+    # The two steps after the first wake's long track show the dump line: to
+    # code 8, and to code 12 with four cells of weight 0.
     proc late_steps {figures} {
         return [expr {max([dict get $figures step_fall_pct], [dict get $figures step_pattern_pct])}]
     }
@@ -153,13 +153,14 @@ namespace eval ::cim_bias::diode {
         expr {$r > 0.95 && $r < 1.05}
     } -result 1
 
-    test cim_bias_diode-2.4 {the predicted supply currents agree with the bench's within a factor of 2, both phases} -body {
+    test cim_bias_diode-2.4 {the predicted supply currents agree with the bench's within a factor of 2, in hold, in a steady track and in the first track after power-down} -body {
         set currents [dict get $study currents]
         set iref [dict get $currents iref]
         set hold [ratio [expr {[dict get $product hold_ua] * 1e-6}] [expr {[dict get $currents hold] + $iref}]]
-        set track [ratio [expr {[dict get $product track_ua] * 1e-6}] [expr {[dict get $currents track] + $iref}]]
-        list [expr {$hold > 0.5 && $hold < 2}] [expr {$track > 0.5 && $track < 2}]
-    } -result {1 1}
+        set track [ratio [expr {[dict get $product track_steady_ua] * 1e-6}] [expr {[dict get $currents track] + $iref}]]
+        set first [ratio [expr {[dict get $product track_wake_ua] * 1e-6}] [expr {[dict get $currents wake] + $iref}]]
+        list [expr {$hold > 0.5 && $hold < 2}] [expr {$track > 0.5 && $track < 2}] [expr {$first > 0.5 && $first < 2}]
+    } -result {1 1 1}
 
     # Near the end of the wake the plain diode settles as one pole, the line
     # over the replica's gm; the run's 10% to 1% time over ln(10) measures it.
@@ -171,9 +172,10 @@ namespace eval ::cim_bias::diode {
 
 # ---------------------------------------------------------------- loop
 
-# The full-scale bench with 20 nA stepped into the loop node X at 2 us: the
-# loop settles VBN to the replica's new current as one pole, C_X over the
-# replica's gm, as long as the sections are fast beside it.
+# The full-scale bench with 20 nA stepped into the loop node, the IREF pin,
+# at 2 us: the loop settles VBN to the replica's new current as one pole,
+# C_X and the pin's capacitance over the replica's gm, as long as the line is
+# fast beside it.
 proc ::cim_bias::diode::loop_deck {} {
     variable sizes
     variable design
@@ -185,8 +187,8 @@ proc ::cim_bias::diode::loop_deck {} {
         lappend lines [cim_bias::instance_line $instance]
     }
     set replace [dict create CX [list \
-        [format "XCX X VSS cap_cmim w=%.8g l=%.8g m=1" [expr {[dict get $cap w] * 1e-6}] [expr {[dict get $cap l] * 1e-6}]] \
-        "IINJ 0 X pwl(0 0 2u 0 2.001u 20n)"]]
+        [format "XCX IREF VSS cap_cmim w=%.8g l=%.8g m=1" [expr {[dict get $cap w] * 1e-6}] [expr {[dict get $cap l] * 1e-6}]] \
+        "IINJ 0 IREF pwl(0 0 2u 0 2.001u 20n)"]]
     variable stack
     lappend lines [cim_bias::subckt cim_bias $sizes $replace] ".include $stack" ".param vdd=[dict get $design vdd]" \
         ".option method=gear reltol=1e-4 rshunt=1e12" ".control" "tran 0.1n 2.6u 0 0.5n" \
@@ -201,7 +203,7 @@ proc ::cim_bias::diode::loop_deck {} {
 namespace eval ::cim_bias::diode {
     variable loop [run loop [loop_deck]]
 
-    test cim_bias_diode-2.6 {the loop's time constant agrees with C_X over the replica's gm within a factor of 2} -body {
+    test cim_bias_diode-2.6 {the loop's time constant agrees with C_X and the pin's capacitance over the replica's gm within a factor of 2} -body {
         set r [ratio [expr {[dict get $loop loop_ns] * 1e-9}] [dict get $predicted loop_tau]]
         expr {$r > 0.5 && $r < 2}
     } -result 1

@@ -17,13 +17,13 @@ C {lab_pin.sym} 560 30 0 0 {name=l6 lab=0}
 C {devices/vsource.sym} 840 0 0 0 {name=vwl value="pwl(0 0 10n 0 30n \{vdd\} 60n \{vdd\} 80n 0)"}
 C {lab_pin.sym} 840 -30 0 0 {name=l7 lab=WL}
 C {lab_pin.sym} 840 30 0 0 {name=l8 lab=0}
-C {devices/vsource.sym} 0 200 0 0 {name=vwlz value="pwl(0 0 10n 0 30n \{vdd\} 60n \{vdd\} 80n 0 11700.0n 0 11720.0n \{vdd\} 11750.0n \{vdd\} 11770.0n 0)"}
+C {devices/vsource.sym} 0 200 0 0 {name=vwlz value="pwl(0 0 10n 0 30n \{vdd\} 60n \{vdd\} 80n 0 8900.0n 0 8920.0n \{vdd\} 8950.0n \{vdd\} 8970.0n 0 11100.0n 0 11120.0n \{vdd\} 11150.0n \{vdd\} 11170.0n 0)"}
 C {lab_pin.sym} 0 170 0 0 {name=l9 lab=WLZ}
 C {lab_pin.sym} 0 230 0 0 {name=l10 lab=0}
-C {devices/vsource.sym} 280 200 0 0 {name=vwbl value="pwl(0 \{vdd\} 11680.0n \{vdd\} 11681.0n 0 11790.0n 0 11791.0n \{vdd\})"}
+C {devices/vsource.sym} 280 200 0 0 {name=vwbl value="pwl(0 \{vdd\} 8880.0n \{vdd\} 8881.0n 0 8990.0n 0 8991.0n \{vdd\})"}
 C {lab_pin.sym} 280 170 0 0 {name=l11 lab=WBL}
 C {lab_pin.sym} 280 230 0 0 {name=l12 lab=0}
-C {devices/vsource.sym} 560 200 0 0 {name=vwblb value="pwl(0 0 11680.0n 0 11681.0n \{vdd\} 11790.0n \{vdd\} 11791.0n 0)"}
+C {devices/vsource.sym} 560 200 0 0 {name=vwblb value="pwl(0 0 8880.0n 0 8881.0n \{vdd\} 8990.0n \{vdd\} 8991.0n 0)"}
 C {lab_pin.sym} 560 170 0 0 {name=l13 lab=WBLB}
 C {lab_pin.sym} 560 230 0 0 {name=l14 lab=0}
 C {devices/vsource.sym} 840 200 0 0 {name=vvddc value=\{vdd\}}
@@ -67,10 +67,10 @@ C {lab_pin.sym} 840 770 0 0 {name=l39 lab=BL}
 C {lab_pin.sym} 840 830 0 0 {name=l40 lab=0}
 C {lab_pin.sym} 800 780 0 0 {name=l41 lab=VBL}
 C {lab_pin.sym} 800 820 0 0 {name=l42 lab=0}
-C {devices/capa.sym} 0 1000 0 0 {name=ciref value=50f m=1}
-C {lab_pin.sym} 0 970 0 0 {name=l43 lab=IREF}
+C {devices/capa.sym} 0 1000 0 0 {name=cirefs value=0.3p m=1}
+C {lab_pin.sym} 0 970 0 0 {name=l43 lab=IREFS}
 C {lab_pin.sym} 0 1030 0 0 {name=l44 lab=0}
-C {devices/isource.sym} 280 1000 0 0 {name=iref value="pwl(0 0 200.0n 0 201.0n 1e-6)"}
+C {devices/isource.sym} 280 1000 0 0 {name=iref value="pwl(0 0 200.0n 0 210.0n 1e-6)"}
 C {lab_pin.sym} 280 970 0 0 {name=l45 lab=0}
 C {lab_pin.sym} 280 1030 0 0 {name=l46 lab=IREFS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1000 0 0 {name=xj w=1u l=4u ng=1 m=32 model=sg13_lv_nmos}
@@ -166,15 +166,12 @@ C {lab_pin.sym} 440 1680 0 0 {name=l127 lab=INH}
 C {lab_pin.sym} 440 1700 0 0 {name=l128 lab=INH}
 C {lab_pin.sym} 440 1720 0 0 {name=l129 lab=INH}
 C {lab_pin.sym} 440 1740 0 0 {name=l130 lab=INH}
-C {devices/capa.sym} 840 1400 0 0 {name=cirefs value=10f m=1}
-C {lab_pin.sym} 840 1370 0 0 {name=l131 lab=IREFS}
-C {lab_pin.sym} 840 1430 0 0 {name=l132 lab=0}
 C {devices/code_shown.sym} 1320 0 0 0 {name=models only_toplevel=true value=".lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ"}
 C {devices/code_shown.sym} 1920 0 0 0 {name=measures only_toplevel=true value=".param vdd=1.2
 .option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
 .control
-tran 0.1n 3000.0n 0 2n
+tran 0.1n 3000.0n 0 5n
 let ibl = i(vvssc) + i(vvddc)
 meas tran ibl_f avg ibl from=2700.0n to=3000.0n
 let full_scale_pct = abs(ibl_f / 16 - 1e-6) / 1e-6 * 100

@@ -11,7 +11,7 @@ The first product is the block cim_column: 16 one-bit cells that each sink 1 uA 
 | cim_bitcell | sized, schematic, layout, bench; steers its unit current to BL or to DUMP | docs/cim_bitcell.md |
 | cim_bitcell_stack | 16 cim_bitcell stacked, a check of the tiling | docs/cim_bitcell.md |
 | si_pair | sized, schematic (two si_cell), layout with its guard rings, bench and rows on the extracted pair | docs/si_pair.md |
-| cim_bias | sized, schematic, layout, bench and rows on the extracted cell with the extracted stack; holds the dump line | docs/cim_bias.md |
+| cim_bias | sized, schematic, layout, bench and rows on the extracted cell with the extracted stack; holds the dump line; power-down state preset from rails and the divider | docs/cim_bias.md |
 | cim_readout, cim_column | not built yet | |
 
 ## 2. Set-up
@@ -33,6 +33,12 @@ The tests run the tool's own test suite and the kit's LVS deck on each cell with
 The bias cell's bench runs on the extracted cell and the extracted stack of 16 bitcells with
 
     signoff sim signoff/cim_column.toml bias --at temp=-40,27,125
+
+Two runs of the bias cell stay outside CI, and their figures are in its datasheet: the bench at the 1.14 V crossings, and its copy whose first wake follows 1 ms of power-down at ff, 125 C.
+
+    signoff sim signoff/cim_column.toml bias --corner ss --at temp=-40 --at vdd=1.14
+    signoff sim signoff/cim_column.toml bias --corner ff --at temp=125 --at vdd=1.14
+    signoff sim signoff/cim_column.toml biassleep --corner ff --at temp=125
 
 `make check-guard-ring` checks the rings around the pair's memory group in build/gds/si_pair.gds.
 

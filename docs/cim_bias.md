@@ -8,24 +8,27 @@ The cell holds the parts below.
 
 | Part | Devices | Function |
 |---|---|---|
-| Replica loop | MC, MRA1 to MRA4 and MRB1 to MRB4, CX | IREF enters the loop node X and flows through the cascode MC into two strings of four unit devices, four times a unit source's gate area at its current density, whose gates are VBN and whose drain is held at VBL. X rises until the replica carries IREF. |
-| Keeper | MK, MKD, MKS1 and MKS2 | an NMOS follower from X drives VBN at all times, loaded by a unit source of its own with its gate and drain on VBN |
-| Wake sections | MF (eleven sections), MDS, MSK, MMNF, MNFS, MNSS | followers from X and their sinks, 1 uA each, joined to VBN in the first track after power-down only |
-| Hold capacitor | CH, MHS | joins X in hold |
+| Replica loop | MC, MRA1 to MRA4 and MRB1 to MRB4, CX | IREF enters the loop node, which is the IREF pin itself, and flows through the cascode MC into two strings of four unit devices, four times a unit source's gate area at its current density, whose gates are VBN and whose drain is held at VBL. The pin rises until the replica carries IREF. |
+| Keeper | MK, MKD, MKS1 and MKS2 | an NMOS follower from the loop node drives VBN at all times, loaded by a unit source of its own with its gate and drain on VBN |
+| Wake sections | MF (two sections), MDS, MSK, MMNF, MNFS, MNSS | followers from the loop node and their sinks, 1 uA each, joined to VBN in the first track after power-down only |
+| Hold capacitor | CH, MHS | joins the loop node in hold and in power-down |
 | Copy and PB | MCP1 to MCP4, MPB, MPBS | four unit devices in series on VBN draw half of IREF from the PMOS diode of two bias units that makes PB |
-| Bias lines | MMNB and MNB, MMNC and MNC | PB's mirrors feed the NMOS diodes of NB and NC |
-| Dump regulator | MDA1, MDA2, MDL1, MDL2, MDE, MDT, MDF, MDK, MDGC, MDC | an NMOS pair compares DUMP with VBL over a PMOS mirror and drives the gate DG of the follower MDF, whose drain is the pin VDDC. MDK sinks four bias units from DUMP into VSSC, so that the follower never turns off |
+| Bias lines | MMNB and MNB, MMNC and MNC, MMVC | PB's mirrors feed the NMOS diodes of NB and NC and the VC stack directly |
+| Dump regulator | MDA1, MDA2, MDL1, MDL2, MDE, MDT, MDF, MDK | an NMOS pair compares DUMP with VBL over a PMOS mirror and drives the gate DG of the follower MDF, whose drain is the pin VDDC. MDK sinks four bias units from DUMP into VSSC, so that the follower never turns off |
 | Wake boosts | MMBB, MBD, MBS1 to MBS3 for NB, MMCB, MCD, MCS1 to MCS3 for NC | eight more units of NB's diode and four of NC's, joined to NB and NC through the first track after power-down |
-| VBL and VC | MMVC, MVCD, MVB1, MVB2, MVF, MVFS, CVC | a long diode near its zero-TC point sets VBL. VC is VBL plus the gate voltage of a copy of MC at the same current density, and the follower MVF, matched to MC, drives VBL |
-| VREF | MRR, MRS, MRF1 to MRF4, CRF | a PMOS in its linear region from VDD carries one bias unit. Its sink's gate is NC filtered by a long PMOS chain onto CRF |
+| VBL and VC | MMVC, MVCT, MVCD, MVB1, MVB2, MVB3, MVF, MVFS, CVC | a long diode near its zero-TC point sets VBL. VC is VBL plus the gate voltage of a copy of MC at the same current density, and the follower MVF, matched to MC, drives VBL |
+| VREF | MRR, MRSW, MRS | a PMOS in its linear region from VDD carries one bias unit into a sink whose gate is NC |
 | Presets | MDV0 to MDV5 | six PMOS diodes in series, each in its own well, divide VDD into sixths, of which PRM is 3/6 and PRR 4/6 |
+| Power-down clamps | MXP, MPBP, MPBC, MVCP, MVCC, MVC, MNBC, MNCC, MDGC, MDC, MDEC, MDTC, MNFC, MBSC, MCSC, MLN5, MLW9 | tie every net of the cell to a rail or to PRR in power-down (section 3) |
 | Logic | MLI1 to MLD6 | the phases S and SB (SAMPLE and not PD), HB (hold and not PD), and the wake latch WK with its first-track enable WKE, WKEB and delayed copy WKD |
 
-The bitcells steer: each unit source stays on, and its current flows from BL or from DUMP through two switches of the same sizes (cim_bitcell datasheet, section 1). Their drains therefore stay in saturation, and the sixteen inputs no longer kick VBN by moving the units' channel charge. The eleven sections that held VBN against that kick in the first version of this cell now run only in the first track after power-down, where they charge the VBN line from its clamp. In every other phase the keeper alone drives VBN.
+The bitcells steer: each unit source stays on, and its current flows from BL or from DUMP through two switches of the same sizes (cim_bitcell datasheet, section 1). Their drains therefore stay in saturation, and the sixteen inputs no longer kick VBN by moving the units' channel charge. The sections that held VBN against that kick in the first version of this cell run only in the first track after power-down, where they charge the VBN line from its clamp. In every other phase the keeper alone drives VBN.
 
-Four choices set the topology. The followers sit inside the replica loop, so their offset does not reach VBN, and only the replica's own mismatch does (design review R17). The replica has four times a unit's gate area at its current density, so that its mismatch reaches every cell divided by two. The keeper's sink is a unit source on VBN, not a mirror of PB: the pair's input amplifiers switch their tails at their sources, which kicks PB by some 20 mV at every track, and a sink fed from PB passed that kick to VBN. The dump regulator is an NMOS follower inside an amplifier loop, as in the probe of design review R27: the follower's source offers the dump line a low impedance, so the loop needs no compensation, and its gate sits 0.8 V to 1.0 V above VSS, which an NMOS pair with a PMOS mirror load reaches. A two-stage amplifier, tried on the schematic with 50 fF and 200 fF of Miller capacitance, rang at code 16 where the follower carries the standing sink alone, and was not kept.
+Four choices set the topology. The followers sit inside the replica loop, so their offset does not reach VBN, and only the replica's own mismatch does (design review R17). The replica has four times a unit's gate area at its current density, so that its mismatch reaches every cell divided by two. The keeper's sink is a unit source on VBN, not a mirror of PB: the pair's input amplifiers switch their tails at their sources, which kicks PB by some 20 mV at every track, and a sink fed from PB passed that kick to VBN. The dump regulator is an NMOS follower inside an amplifier loop, as in the probe of design review R27: the follower's source offers the dump line a low impedance, so the loop needs no compensation, and its gate sits 0.8 V to 1.0 V above VSS, which an NMOS pair with a PMOS mirror load reaches.
 
-The dump line's current comes from VDDC and returns through VSSC with the bitline's, so I(VSSC) - I(VDDC) is the bitline current (trumirrorsizer architecture, section 2.2). The standing sink MDK returns to VSSC too, so its current cancels in that difference. In power-down PB, VC and the filtered gate of VREF's sink keep their levels on their own capacitance, because their feeds depend on PB, which cannot wake faster than the loop that makes it.
+The dump line's current comes from VDDC and returns through VSSC with the bitline's, so I(VSSC) - I(VDDC) is the bitline current (trumirrorsizer architecture, section 2.2). The standing sink MDK returns to VSSC too, so its current cancels in that difference.
+
+No level rests on a capacitor in power-down. Every net of the cell is clamped to a rail or preset from the divider, whose string carries 1.5 nA at tt, 27 C (section 10). The first version of this cell held PB, VC and the filtered gate of VREF's sink on their own capacitance, which leaked away within 1 ms at 125 C (design review R24). The filter on that gate is gone, and the sink's gate is NC itself.
 
 ## 2. Pins
 
@@ -33,7 +36,7 @@ The cell has the pins in the table below.
 
 | Pin | Direction | Function |
 |---|---|---|
-| IREF | input | 1 uA sunk by the block, shunted to VSS in power-down |
+| IREF | input | 1 uA sunk by the block; the replica loop's node, held at PRR in power-down |
 | PD | input | power-down, active high |
 | SAMPLE | input | track while high; the wake sections drive VBN in the first track after power-down. In the read-out it comes from a phase that falls after S2' opens |
 | VBN | output | gate of the bitcells' unit sources |
@@ -52,12 +55,14 @@ The cell works in the states below.
 
 | State | What happens |
 |---|---|
-| Track | SAMPLE is high. The keeper drives VBN from X. CH is apart from X and keeps its level. The dump regulator holds DUMP at VBL. |
-| Hold | SAMPLE is low. The keeper drives VBN, and CH joins X. The dump regulator goes on holding DUMP, which carries every unit's current once the inputs are released. |
-| Power-down | PD is high. IREF is shunted to VSS, VBN, NB, NC, DG and DUMP are clamped to VSS, the dump amplifier's load and every feed of the bias lines are cut and VREF's sink is opened, so no bias current flows. X is preset to PRR and the replica's drain to VBL. PB, VC and the filtered gate of VREF's sink are held on their capacitance. |
-| Wake | PD falls, and in the bench IREF rises and SAMPLE rises at the same time. The wake latch WK is set by PD and cleared by the first hold. Until then the sections drive VBN beside the keeper, and NB and NC are fed and loaded by their boosts as well, at the same current density. |
+| Track | SAMPLE is high. The keeper drives VBN from the loop node. CH is apart from the loop node and keeps its level. The dump regulator holds DUMP at VBL. |
+| Hold | SAMPLE is low. The keeper drives VBN, and CH joins the loop node. The dump regulator goes on holding DUMP, which carries every unit's current once the inputs are released. |
+| Power-down | PD is high. VBN, NB, NC, DG, DUMP and the dump amplifier's supply and tail nodes are clamped to VSS. PB, PB's diode node and the drains of the wake feeds are clamped to VDD, so every PB mirror is off. The loop node, that is the IREF pin, and CH are preset to PRR, VC to PRR, and the replica's drain to VBL, and the VC stack's top to VSS behind its own switch. VREF's sink is opened. No bias current flows. |
+| Wake | PD falls, and in the bench IREF rises in 10 ns and SAMPLE rises at the same time. The wake latch WK is set by PD and cleared by the first hold. Until then the sections drive VBN beside the keeper, and NB and NC are fed and loaded by their boosts as well, at the same current density. |
 
-The first power-up of the supply was not simulated. PB and VC then have no held level to start from and rise with VBN through the copy.
+The presets on the divider lie at or below the levels they stand for at every point: the loop node sits at 0.92 V to 1.16 V in operation and VC at 0.66 V to 1.0 V, against PRR at 0.8 V, and the two share the tap. A node above its preset discharges into the divider's lower half, so entering power-down draws nothing from VDD through the divider's upper half. With the loop node preset to P5 (1.0 V) the power-down current 5 us after entering power-down was 27 nA at ff, 27 C on the schematic, against 17.7 nA with PRR. The IREF pin therefore waits at 0.8 V in power-down, 0.12 V to 0.36 V under its operating level.
+
+The first power-up of the supply was not simulated.
 
 ## 4. Sizes
 
@@ -73,7 +78,7 @@ The size step (`trumirrorsizer size designs/cim_column.tcl`) writes the sizes of
 | MVCD, MVF | 0.15u/1.2u | MC's current density at an eighth of IREF |
 | MRR | 0.15u/3u | of 1, 1.5, 2, 3, 4 and 6 um, the length whose VDD - VREF at one bias unit is nearest Vds1 = 50 mV at tt, 27 C (51.4 mV) |
 | MVB1, MVB2 | 0.15u/10u each | of 10 um to 30 um in two segments, the length whose VBL at an eighth of IREF is nearest 0.5 V at tt, 27 C (495 mV) |
-| MF, MSK, MNSS | 11 x 1u/0.13u, 11 x 2u/0.3u, 2u/0.3u | the design file's eleven sections, one sink a section |
+| MF, MSK, MNSS | 2 x 1u/0.13u, 2 x 2u/0.3u, 2u/0.3u | the design file's two sections, one sink a section; with four or more the first track after power-down overran the track share at ff, 125 C (section 10) |
 | MK | 1u/0.13u | a section's follower |
 | MDA1, MDA2 | 4u/4u | the dump amplifier's pair, at a bias unit each |
 | MDL1, MDL2 | 2u/8u | the pair's PMOS mirror |
@@ -82,10 +87,14 @@ The size step (`trumirrorsizer size designs/cim_column.tcl`) writes the sizes of
 | MDK | 1u/4u, four units | the standing sink, 1 uA |
 | CX | 18.2 um square, 0.5 pF | the design file's loop capacitor |
 | CH | 25.76 um square, 1 pF | the design file's hold capacitor |
-| CVC, CRF | 18.2 um square, 0.5 pF | the design file's cascode and filter capacitors |
+| CVC | 18.2 um square, 0.5 pF | the design file's cascode capacitor |
 | MBD, MCD | 8 and 4 units of NB's and NC's diodes | the design file's wake boosts |
+| MXP, MPBP, MPBC, MVCP, MNFC, MBSC, MCSC | 0.5u/0.13u | the PMOS presets and clamps of power-down |
+| MVCC, MDEC, MDTC | 0.5u/0.13u | the NMOS clamps of power-down, as the other clamps |
+| MVCT | 1u/0.13u | the switch of the VC stack, a switch's size |
+| MLN5, MLW9 | 0.6u/0.13u, 0.3u/0.13u | the logic's own sizes |
 
-The loop capacitor went from 80 fF to 0.5 pF. With the sections out of steady operation the keeper alone closes the loop, its pole on the 2 pF line lies under the loop's crossing at 80 fF, and VBN rang with a period of about 250 ns after each step (section 10).
+The loop capacitor went from 80 fF to 0.5 pF in the steering change. With the sections out of steady operation the keeper alone closes the loop, its pole on the 2 pF line lies under the loop's crossing at 80 fF, and VBN rang with a period of about 250 ns after each step. The IREF pin is the loop node, so the 0.3 pF that every bench puts on the pin outside the block (the design file's bias_pin_cap) adds to CX.
 
 ## 5. Sizing study
 
@@ -96,8 +105,8 @@ The size step writes build/sizes/cim_bias.report. It finds the replica's VBN at 
 | VBN | 0.561 V | 0.496 V (ff, -40 C) to 0.647 V (ss, 125 C) |
 | Replica gm at IREF | 5.60 uA/V | 4.10 uA/V to 7.12 uA/V |
 | VBN line | 2.06 pF | 2.00 pF to 2.15 pF |
-| Loop, CX over the replica's gm | 89.2 ns | 70.2 ns to 121.9 ns |
-| Line, the line over the sections' and keeper's gm | 7.5 ns | 6.2 ns to 9.5 ns |
+| Loop, CX and the pin's 0.3 pF over the replica's gm | 142.7 ns | 112.4 ns to 195.0 ns |
+| Line, the line over the two sections' and the keeper's gm | 29.9 ns | 24.6 ns to 37.8 ns |
 | Plain diode, the line over the replica's gm | 367 ns | 295 ns to 499 ns |
 | VDD - VREF with the chosen resistor | 51.4 mV | 38.1 mV (ff, -40 C) to 77.4 mV (ss, 125 C) |
 | VBL with the chosen diode | 495 mV | 418 mV (ff, -40 C) to 582 mV (ss, 125 C) |
@@ -114,55 +123,62 @@ Over the nine points the prediction runs from -7.68 mV (ss, 27 C, code 0) to 4.7
 
 ## 6. Layout
 
-layout/cim_bias.py draws the cell through the kit's SG13_dev PCells from build/netlists/cim_bias.spice and the sizes. It measures 99.1 um by 76.66 um; signoff's area figure is 7597 um2, against 5471 um2 before the steering change. Eight rows of devices run under a band of the four capacitors. The logic and the divider stand at the left of the two lowest rows, each divider device in an n-well of its own tied to its source, and the PB mirrors with their switches fill the fourth row. The copy string ends the fifth row. The keeper's sink and the replica's two strings share one diffusion in the sixth row, and the dump regulator's mirror leads the seventh row under its pair and follower in the top row, which keeps DG short. DUMP, VDDC and VSSC are labelled on Metal4 at the cell's bottom edge. DG and DUMP are kept a free track from the logic nets and switched drains, as the loop node, the held nodes, VBN, NB, NC, PB and VREF are. The extracted netlist holds 562 fF of wiring.
+layout/cim_bias.py draws the cell through the kit's SG13_dev PCells from build/netlists/cim_bias.spice and the sizes. It measures 89.58 um by 79.38 um; signoff's area figure is 7110.9 um2, against 7597 um2 before the power-down change, which took out the filter of VREF's sink and its capacitor. Eight rows of devices run under a band of three capacitors. The logic and the divider stand at the left of the two lowest rows, each divider device in an n-well of its own tied to its source, and the wake feeds' switches with their clamps stand in the second row. The PB mirrors fill the fourth row, led by MXP and MHS: at the row's right end S, now MHS's gate, ran 56 um beside PB and coupled 3.5 fF to it in the extracted cell. The copy string ends the fifth row. The keeper's sink and the replica's two strings share one diffusion in the sixth row. The dump regulator's pair, follower, standing sink and clamps fill the seventh row under its mirror and supply switch in the top row, which keeps DG short. The IREF label sits on the loop node's trunk at the cell's bottom edge, and DUMP, VDDC and VSSC are labelled on Metal4 there too. The loop node, the held node, VC, DG, VBN, NB, NC, PB, VREF and DUMP are kept a free track from the logic nets, PD, PDB and the switched drains. The extracted netlist holds 511 fF of wiring.
 
-The cell passes signoff's drc, lvs (119 devices of the schematic, 16 ports) and pex, and `make lvs-kit` matches it. The taps are drawn as plain tap diffusion, not the kit's ntap1 and ptap1 cells.
+The cell passes signoff's drc, lvs (121 devices of the schematic, 16 ports) and pex, and `make lvs-kit` matches it. The taps are drawn as plain tap diffusion, not the kit's ntap1 and ptap1 cells.
 
 ## 7. Bench and rows
 
-The bench benches/cim_bias.spice holds the cell with the stack of 16 steering bitcells, BL held at the cell's VBL by an ideal source, the column supply VDDC from a source of its own, IREF from its own source with 50 fF on its pin, and kit devices that stand in for the pair's bias devices: J of two cells under its cascode (32 units on NB and NC), the regulating amplifiers' followers, tails and second-stage sinks (16 units on NB), the input amplifiers' tails behind their enables (8 units on PB) and the gates on VREF and VBL. The bitline current is I(VSSC) - I(VDDC). The bench writes all weights to 1, runs a sample, 5 us of power-down, the wake at t0 with code 16 and 300 ns of track, a step from code 0 to 16 and one from 16 to 8, then writes cells 1, 3, 5 and 7 to 0 in a hold and steps from code 8 to 12 with those four cells steered to DUMP by their weights. Each step tracks for 1.5 us. The figures are defined below.
+The bench benches/cim_bias.spice holds the cell with the stack of 16 steering bitcells, BL held at the cell's VBL by an ideal source, the column supply VDDC from a source of its own, and kit devices that stand in for the pair's bias devices: J of two cells under its cascode (32 units on NB and NC), the regulating amplifiers' followers, tails and second-stage sinks (16 units on NB), the input amplifiers' tails behind their enables (8 units on PB) and the gates on VREF and VBL. IREF comes from its own source, which sleeps with PD and rises to 1 uA in 10 ns into 0.3 pF outside the block. The bitline current is I(VSSC) - I(VDDC).
+
+The bench starts with PD high at time 0, so that its operating point is the state after an infinitely long sleep, and writes every weight to 1 in that power-down. It then wakes three times, at codes 16, 8 and 0, the later two after 5 us of power-down, so that the dump line wakes empty, half full and full. Each wake tracks for 300 ns and holds. A long track of the same code starts 4 us after each wake and lasts 2.5 us; its window from 5 us after the wake gives the wake bands their settled values, and its last 240 ns their drift. After the first wake the steps of the row follow: from code 0, with the inputs released in the hold, to code 16, which is the first wake's long track, from 16 to 8, and from 8 to 12 after cells 1, 3, 5 and 7 were written 0 in the hold before it. Those four cells are written 1 again in the next power-down. The run lasts 34.2 us and steps by at most 5 ns; steps of 2 ns changed no figure by more than 0.002% or 2 ns at tt, 27 C and ff, 125 C on the extracted cell, at twice the time. The figures are defined below.
 
 | Figure | Definition |
 |---|---|
 | vbn_step_pct | the largest \|I_BL - I_BL,settled\| from half the track time after each of the three steps to the track time, over 16 uA, the settled value taken over the last 240 ns of each long track |
-| dump_mv | the largest \|V(DUMP) - V(VBL)\| over the hold before the step to code 16 (code 0, every unit dumped) and the settled windows of codes 16, 8 and 12 |
+| dump_mv | the largest \|V(DUMP) - V(VBL)\| over the settled windows of codes 0, 16, 8 and 12 |
 | gap_code0_mv, gap_code16_mv | the mean of V(DUMP) - V(VBL) over the code 0 and code 16 windows, with its sign |
-| wake_ns | the last time after t0 that I_BL is more than 0.1% from its settled value, that J, the followers' sinks or the tails are more than 0.5% from theirs in ratio (both up to the end of the first track), or that VREF is more than 0.3 mV from its final value (up to the first read, 500 ns after the track) |
-| hold_ua, track_ua | the cell's supply current from VDD and IREF, averaged over a hold and over the last 240 ns of a track; VDDC is the column's |
-| pd_na | the cell's supply current and IREF 4.5 us into power-down |
+| wake_ns | the largest over the three wakes of the last time after PD falls that I_BL is more than 0.1% of full scale from its settled value, that J, the followers' sinks or the tails are more than 0.5% from theirs in ratio (both up to the end of the first track), or that VREF is more than 0.3 mV from its settled value (up to the first read, 500 ns after the track); a band still out at its window's end gives the window's end, 300 ns or 800 ns |
+| drift_pct | the largest change of a band's value from its settled window to the last 240 ns of its long track, over the three wakes: I_BL in percent of 16 uA, the others in percent of their settled values; drift_bitline_pct to drift_vref_pct give each band's |
+| wake16_ua, wake8_ua, wake0_ua | I_BL in each wake's settled window, 16 uA, 8 uA and 0 uA when the writes in power-down took |
+| track_ua | the larger of the cell's supply current with IREF averaged over a wake's first track (track_wake_ua, the largest of the three wakes) and over the last 240 ns of a steady track (track_steady_ua) |
+| hold_ua | the cell's supply current with IREF averaged over two holds, the larger |
+| pd_na | the cell's supply current with IREF off, the larger of the operating point at time 0 (pd_sleep_na) and the last 400 ns of 5 us of power-down entered from operation, twice (pd_entered_na) |
+| iref_headroom_v | VDD less the IREF pin's level, the least over the settled windows of codes 16, 8 and 0 |
 
-The bench benches/cim_bias_fs.spice writes the weights in power-down, wakes the cell with SAMPLE and all inputs high, and prints full_scale_pct = \|I_BL(16)/16 - IREF\| / IREF after 2.8 us, with I_BL = I(VSSC) - I(VDDC). Its IREF source carries 10 fF of its own, and it runs with steps of at most 2 ns and a gmin of 1e-11: with 5 ns and the default gmin one to four samples of forty stopped over the write for a time step too small at that source's node, and which ones depended on the extraction. The forty mismatch samples run on it.
+The bench benches/cim_bias_fs.spice starts in power-down, writes the weights there, wakes the cell at 200 ns with SAMPLE and all inputs high and IREF rising as in the bias bench, and prints full_scale_pct = \|I_BL(16)/16 - IREF\| / IREF after 2.8 us, with I_BL = I(VSSC) - I(VDDC). It wakes once, at code 16, as the forty mismatch samples run on it; the wakes at codes 8 and 0 run in the bias bench. It steps by at most 5 ns with a gmin of 1e-11. The 10 fF on IREF's own source is gone, as the pin's 0.3 pF now sits there. With the default gmin one sample of forty (sample 8) stopped over the write for a time step too small at the source's node; with steps of 2 ns or a gmin of 1e-11 it ran, with the same figure to six digits, and the forty samples and nine points all ran with 5 ns and 1e-11 in 27 core-minutes, against 50 with 2 ns.
 
-The table below holds the figures of `signoff run signoff/cim_column.toml -v` on the extracted cell (RC) with the extracted stack (C), at the nine points, on the commit that cut the dump amplifier's load supply in power-down.
+The table below holds the figures of `signoff run signoff/cim_column.toml -v` on the extracted cell (RC) with the extracted stack (C), at the nine points, on the commit that gave the cell its power-down state (run of 2026-12-24, 58 core-min on 8 cores).
 
-| Point | full_scale (%) | Step 0 to 16 (%FS) | Step 16 to 8 (%FS) | Step 8 to 12 (%FS) | dump_mv | wake (ns) | Hold (uA) | Track (uA) | VBL (V) | IREF pin (V) |
+| Point | full_scale (%) | Step 0 to 16 (%FS) | Step 16 to 8 (%FS) | Step 8 to 12 (%FS) | dump_mv | drift (%) | Hold (uA) | First track (uA) | Steady track (uA) | VBL (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 0.074 | 0.307 | 0.148 | 0.066 | 5.7 | 365 | 4.13 | 4.10 | 0.494 | 1.053 |
-| tt, 27 C | 0.043 | 0.474 | 0.161 | 0.051 | 6.1 | 384 | 4.17 | 4.13 | 0.497 | 1.032 |
-| tt, 125 C | 0.202 | 0.636 | 0.204 | 0.052 | 44.4 | 799 | 4.42 | 4.38 | 0.506 | 1.008 |
-| ss, -40 C | 0.542 | 0.195 | 0.155 | 0.058 | 10.0 | 373 | 4.10 | 4.07 | 0.548 | 1.162 |
-| ss, 27 C | 0.415 | 0.454 | 0.173 | 0.043 | 10.7 | 423 | 4.13 | 4.09 | 0.552 | 1.145 |
-| ss, 125 C | 0.434 | 0.415 | 0.213 | 0.074 | 13.9 | 738 | 4.21 | 4.17 | 0.558 | 1.121 |
-| ff, -40 C | 0.185 | 0.394 | 0.149 | 0.071 | 2.8 | 374 | 4.18 | 4.15 | 0.443 | 0.945 |
-| ff, 27 C | 0.184 | 0.376 | 0.149 | 0.054 | 2.3 | 385 | 4.23 | 4.19 | 0.447 | 0.922 |
-| ff, 125 C | 0.474 | 0.458 | 0.203 | 0.055 | 6.7 | 800 | 5.18 | 5.15 | 0.462 | 0.917 |
-
-The full-scale bench gives 0.052% to 0.784% at the nine points, worst at ff, 125 C. Forty mismatch samples at tt, 27 C give a mean plus 3 sigma of 1.30% (`signoff sim signoff/cim_column.toml biasfs --samples 40` with the bench's 2 ns steps and gmin); the CI run of fd6f2ca gave 1.30% with 5 ns steps, and an earlier netlist 1.12%. The current in power-down at 27 C is 2.7 nA at tt, 0.7 nA at ss and 19.0 nA at ff, and 314 nA at ff, 125 C. The dump line sits within 10 mV of VBL in the steady windows at every point: 9.4 mV at worst, in the code 8 window at ss, 27 C. The larger figures of the table come from the code 0 window, which follows the wake by 700 ns: there DUMP still rises from its power-down clamp at tt, 125 C (44 mV at most, 6.4 mV on average) and sits 10.6 mV and 12.5 mV low on average at ss, 27 C and 125 C. The extracted cell holds DUMP about 2 mV to 4 mV lower than its schematic.
+| tt, -40 C | 0.080 | 0.168 | 0.113 | 0.039 | 5.2 | 0.063 | 4.14 | 7.11 | 4.11 | 0.496 |
+| tt, 27 C | 0.053 | 0.125 | 0.091 | 0.041 | 5.3 | 0.122 | 4.16 | 7.34 | 4.12 | 0.501 |
+| tt, 125 C | 0.156 | 0.089 | 0.089 | 0.049 | 4.1 | 0.225 | 4.26 | 7.71 | 4.23 | 0.513 |
+| ss, -40 C | 0.554 | 0.110 | 0.115 | 0.035 | 11.1 | 0.068 | 4.11 | 7.17 | 4.08 | 0.549 |
+| ss, 27 C | 0.432 | 0.086 | 0.096 | 0.036 | 11.1 | 0.132 | 4.13 | 7.31 | 4.09 | 0.554 |
+| ss, 125 C | 0.456 | 0.081 | 0.093 | 0.047 | 10.5 | 0.241 | 4.17 | 7.45 | 4.14 | 0.565 |
+| ff, -40 C | 0.181 | 0.177 | 0.120 | 0.042 | 2.3 | 0.062 | 4.18 | 7.48 | 4.15 | 0.445 |
+| ff, 27 C | 0.182 | 0.128 | 0.096 | 0.045 | 1.6 | 0.123 | 4.21 | 7.83 | 4.18 | 0.450 |
+| ff, 125 C | 0.732 | 0.144 | 0.093 | 0.030 | 4.8 | 0.192 | 4.56 | 9.54 | 4.53 | 0.460 |
+The full-scale bench gives 0.043% to 0.703% at the nine points, worst at ff, 125 C. Forty mismatch samples at tt, 27 C give a mean plus 3 sigma of 1.00%, against 1.30% before the power-down change; the bench's IREF source now rises into 0.3 pF, which the earlier 10 fF did not. The dump line sits within 10 mV of VBL in every settled window at six points and 10.5 mV to 11.1 mV low at the three ss points. I_BL in the three wakes' settled windows is 15.99 uA, 8.00 uA and 0.001 uA at tt, 27 C, so the writes in power-down took. The wake, the power-down current and the IREF pin are in sections 10 and 11.
 
 The rows are in the table below. Those not met stand in signoff/pending with these figures.
 
 | Row | Limit | Worst figure | Met |
 |---|---|---|---|
-| full_scale | at most 2% | 0.784%, ff, 125 C | yes |
-| readout_full_scale_3sigma | at most 2%, mean plus 3 sigma of 40 samples | 1.30% | yes |
-| readout_vbn_step | at most 0.1% of 16 uA | 0.636%, tt, 125 C (all 9 over) | no |
-| readout_dump_level | at most 10 mV | 44.4 mV, tt, 125 C (3 of 9 over) | no |
-| readout_bias_wake | at most 250 ns | 800 ns, ff, 125 C (all 9 over) | no |
-| readout_bias_current_hold | at most 2.5 uA | 5.18 uA, ff, 125 C | no |
-| readout_bias_current_track | at most 17.5 uA | 5.15 uA, ff, 125 C | yes |
-| readout_bias_pd | at most 20 nA at 27 C | 19.0 nA, ff | yes |
+| full_scale | at most 2% | 0.703%, ff, 125 C | yes |
+| readout_full_scale_3sigma | at most 2%, mean plus 3 sigma of 40 samples | 1.00% | yes |
+| readout_vbn_step | at most 0.1% of 16 uA | 0.177%, ff, -40 C (6 of 9 over) | no |
+| readout_dump_level | at most 10 mV | 11.1 mV, ss, -40 C (3 of 9 over) | no |
+| readout_bias_wake | at most 250 ns | no band in by its window's end at any point | no |
+| readout_bias_drift | at most 0.05% | 0.241%, ss, 125 C (all 9 over) | no |
+| readout_bias_current_hold | at most 2.5 uA | 4.56 uA, ff, 125 C | no |
+| readout_bias_current_track | at most 17.5 uA | 9.54 uA, ff, 125 C, in the first track | yes |
+| readout_bias_pd | at most 20 nA at 27 C | 18.6 nA, ff | yes |
+| readout_iref_headroom | at least 0.3 V | 0.041 V, ss, -40 C (8 of 9 under) | no |
 
-Beside these figures the datasheet prints the column's own current and the cell's total supply current. The column draws its 16 unit currents from VSSC at every code, 16 uA, and the dump line's standing sink adds 1 uA from VDDC to VSSC. The cell's total supply current is thus its own 4.1 uA to 5.2 uA in hold with IREF, plus the dumped current from VDDC, which is 16 uA less the bitline current, plus the standing sink's 1 uA.
+Beside these figures the datasheet prints the column's own current and the cell's total supply current. The column draws its 16 unit currents from VSSC at every code, 16 uA, and the dump line's standing sink adds 1 uA from VDDC to VSSC. The cell's total supply current is thus its own 4.1 uA to 4.6 uA in hold with IREF, or 7.1 uA to 9.5 uA in the first track after power-down, plus the dumped current from VDDC, which is 16 uA less the bitline current, plus the standing sink's 1 uA.
 
 ## 8. Against the design review's probes
 
@@ -170,12 +186,14 @@ The design review measured the planned driver, a plain diode and steered stacks 
 
 | Figure | Probe | This cell | Cause |
 |---|---|---|---|
-| Steered stacks with DUMP at VDD (R27) | 0.40% to 0.96% of full scale 150 ns after 0 to 16 | tests/cim_bias_diode.test, plain diode on VBN and DUMP tied to VDDC, schematic, tt, 27 C: 0.073% and 0.122% after the steps to codes 8 and 12 | the probe's steps started from a settled line; here the step to code 16 comes 700 ns after the wake track, where the plain diode is still waking (3.08%), so only the two later steps show the dump line |
-| Steered stacks with DUMP regulated (R27) | 0.054% or less at four points | the same copy with the dump regulator: 0.014% and 0.003% after the steps to codes 8 and 12 | the same plain diode; the regulator holds DUMP within 4.4 mV of VBL there |
-| Steered stacks with this cell's driver | | 0.04% to 0.21% after the steps to codes 8 and 12 on the extracted cell, 0.19% to 0.64% after the step to code 16 | the replica's drain follows VBL, which the pair's tail enables kick through PB and which the dump line's ringing at code 16 moves through the pair's gate; and the step to code 16 reads the wake's tail (section 10) |
-| Plain diode, wake to within 1% (R9) | 1.5 us to 2.3 us, 1.8 us at tt, 27 C | 1.64 us at tt, 27 C | the same line; the replica's strings now share the line with the keeper's unit string |
-| Bias current with IREF (R26) | shares 2.5 uA in hold and 17.5 uA in track | 4.10 uA to 5.18 uA in hold and 4.07 uA to 5.15 uA in track on the extracted cell, against 4.8 uA to 6.0 uA and 19.7 uA to 24.6 uA before steering | the sections left steady tracking; the keeper's unit string, IREF and the dump amplifier take 2.5 uA in hold before any bias line is fed (section 10) |
-| Full scale with the replica's mismatch (R17, section 3.5 of the plan) | one-unit replica, mean plus 3 sigma 2.16% | four-unit replica: 1.30% | the replica's mismatch reaches every cell divided by two |
+| Steered stacks with DUMP at VDD (R27) | 0.40% to 0.96% of full scale 150 ns after 0 to 16 | tests/cim_bias_diode.test, plain diode on VBN and DUMP tied to VDDC, schematic, tt, 27 C: 0.082% and 0.104% after the steps to codes 8 and 12 | the probe's steps started from code 0 with the units off; here the dump line is tied but the units stay on, and the steps to codes 8 and 12 move only the units' drain by the tied line's gap |
+| Steered stacks with DUMP regulated (R27) | 0.054% or less at four points | the same copy with the dump regulator: 0.018% and 0.006% after the steps to codes 8 and 12 | the same plain diode; the regulator holds DUMP within 2.4 mV of VBL there |
+| Steered stacks with this cell's driver | | 0.03% to 0.12% after the steps to codes 8 and 12 on the extracted cell, 0.08% to 0.18% after the step to code 16 | the replica's drain follows VBL, which the pair's tail enables kick through PB, and the step to code 16 starts from a hold at code 0 where DUMP carries every unit (section 12) |
+| Plain diode, wake to within 1% (R9) | 1.5 us to 2.3 us, 1.8 us at tt, 27 C | 2.18 us at tt, 27 C | the wake now starts from the state of an infinitely long sleep, with the pin's 0.3 pF outside the block on the diode's node |
+| Bias current with IREF (R26) | shares 2.5 uA in hold and 17.5 uA in track | 4.11 uA to 4.56 uA in hold on the extracted cell; 7.1 uA to 9.5 uA in the first track after power-down and 4.1 uA to 4.5 uA in a steady track | the keeper's unit string, IREF and the dump amplifier take 2.5 uA in hold before any bias line is fed (section 12) |
+| Full scale with the replica's mismatch (R17, section 3.5 of the plan) | one-unit replica, mean plus 3 sigma 2.16% | four-unit replica: 1.00% | the replica's mismatch reaches every cell divided by two |
+| Wake from an infinitely long sleep (R24) | first cell, tt, 27 C, tt, 125 C and ff, 125 C: I_BL 65% to 85% low and J 150% to 300% high at the end of the first track, settled 1.2 us to 3.7 us later | I_BL, J, the sinks and the tails out of band at the end of the first track at every point (section 10) | the cell now keeps no level in power-down, so every wake starts from the clamps and presets; the run after 1 ms of power-down agrees with the start from the operating point |
+| IREF pin's level (R25) | 30 mV below VDD at ss, -40 C, 34 mV above VDD at 1.14 V | 41 mV below VDD at ss, -40 C at 1.2 V and 23 mV above VDD at 1.14 V (section 11) | the pin is still the loop node |
 
 ## 9. Checks of the predictions
 
@@ -184,32 +202,111 @@ Each kind of predicted figure is compared at tt, 27 C with a second simulation i
 | Prediction | Second simulation | Ratio | Bound |
 |---|---|---|---|
 | VBN of the replica at IREF, 0.561 V | the bench's VBN, 0.562 V | 1.00 | 0.98 to 1.02 |
-| Vds1, 51.4 mV | VDD less the bench's VREF, 54 mV | 1.05 | 0.75 to 1.25 |
-| VBL, 495 mV | the bench's VBL, 498 mV | 1.01 | 0.95 to 1.05 |
-| Supply current with IREF, 4.00 uA in hold and in track | the bench's 4.17 uA and 4.13 uA | 1.04 and 1.03 | 0.5 to 2 |
-| Loop time constant, 89.2 ns | 20 nA stepped into the loop node: VBN reaches 63% of its 3.08 mV shift after 90.8 ns | 1.02 | 0.5 to 2 |
-| Plain diode's time constant, 367 ns | the plain diode's wake from 10% to 1% over ln 10: 282 ns | 0.77 | 0.5 to 2 |
-| Gap of a unit's drain at code 0, -4.77 mV | the bench's DUMP less VBL over the code 0 window, -4.40 mV | 0.92 | 0.5 to 2, same sign |
+| Vds1, 51.4 mV | VDD less the bench's VREF, 54.8 mV | 1.07 | 0.75 to 1.25 |
+| VBL, 495 mV | the bench's VBL, 501 mV | 1.01 | 0.95 to 1.05 |
+| Supply current with IREF, 4.00 uA in hold and in a steady track | the bench's 4.16 uA and 4.13 uA | 1.04 and 1.03 | 0.5 to 2 |
+| Supply current with IREF in the first track after power-down, 10.0 uA | the bench's 7.24 uA | 0.72 | 0.5 to 2 |
+| Loop time constant, CX and the pin's 0.3 pF over the replica's gm, 142.7 ns | 20 nA stepped into the loop node: VBN reaches 63% of its 3.26 mV shift after 156.0 ns | 1.09 | 0.5 to 2 |
+| Plain diode's time constant, 367 ns | the plain diode's wake from 10% to 1% over ln 10: 469 ns | 1.28 | 0.5 to 2 |
+| Gap of a unit's drain at code 0, -4.77 mV | the bench's DUMP less VBL over the code 0 window, -4.06 mV | 0.85 | 0.5 to 2, same sign |
 
-The loop's prediction leaves out the followers' gate capacitance on the loop node. The line's own time constant is not compared with a second simulation.
+The prediction of the first track counts the two sections, their sink and the boosts at their full currents for the whole track; the bench's track starts with PB at VDD, so the sinks and boosts come up only during it. The plain diode's time constant leaves out the pin's 0.3 pF on the diode's node. The loop's prediction leaves out the followers' gate capacitance on the loop node. The line's own time constant is not compared with a second simulation.
 
-The bench's measures are tested in tests/cim_bias.test on decks whose currents and VREF are ideal sources with planted errors: a deviation of 0.11% and 0.09% of full scale after half the track, unequal deviations after the steps in both orders, one before half the track that must not count, a wake of 260 ns and 240 ns, J settling after I_BL and the followers' sinks after J, VREF 0.5 mV off in the first hold and 0.2 mV off, supply currents in hold of 2.6 uA and 2.4 uA, and the current in power-down. The bitline current I(VSSC) - I(VDDC) is tested on the same decks: a dump line that carries 8 uA after the step to code 8 leaves I_BL as planted, a leak of 0.4 uA from DUMP into BL lowers full scale by 2.5% and fails it, and a deck whose dump line is fed from VDD with no VDDC source must fail. The full-scale bench's own lines are run on 16 uA with the standing sink fed from VDDC (0%), on 16.33 uA (2.06%, fails) and on 15.7 uA (1.875%, meets). A deck without J's source and one that stops early must fail. The bench-side copies of tests/cim_bias_diode.test put a plain diode on VBN: it must not settle within the first track and must take over 1 us to wake, the copy with DUMP tied to VDDC must show the later steps over 0.1%, and the regulated dump line must leave them under half of that.
+The bench's measures are tested in tests/cim_bias.test on decks whose currents and VREF are ideal sources with planted errors. The cases are a deviation of 0.11% and 0.09% of full scale after half the track, unequal deviations after the steps in both orders, and one before half the track that must not count. For the wake they are I_BL settling 255 ns and 245 ns after PD falls, J settling after I_BL and the followers' sinks after J, VREF 0.5 mV off in the first hold and 0.2 mV off, the wake at code 8 later than the one at code 16 and the reverse, and J 1% off and VREF 0.5 mV off at the ends of their windows. A J that drifts by 0.06% after the reference window fails and one of 0.04% meets the limit, a VREF still falling through the reference window fails, and a deck that stops before the last reference window fails. For the currents they are 2.6 uA and 2.4 uA in hold, the wake track's current larger than the steady track's and the reverse, the sleep's power-down current larger than the one entered from operation and the reverse, and the IREF pin at 0.91 V and 0.89 V and highest in either wake. The bitline current I(VSSC) - I(VDDC) is tested on the same decks: a dump line that carries 8 uA after the step to code 8 leaves I_BL as planted in every window, a leak of 0.4 uA from DUMP into BL lowers full scale by 2.5% and fails it, and a deck whose dump line is fed from VDD with no VDDC source must fail. The full-scale bench's own lines are run on 16 uA with the standing sink fed from VDDC (0%), on 16.33 uA (2.06%, fails) and on 15.7 uA (1.875%, meets). A deck without J's source and one that stops early must fail. The bench-side copies of tests/cim_bias_diode.test put a plain diode on VBN: it must not settle within the first track and must take over 1 us to wake, the copy with DUMP tied to VDDC must show the later steps over 0.1%, and the regulated dump line must leave them under half of that.
 
-## 10. Not met and not built
+## 10. Power-down state and wake
 
-The rows readout_vbn_step, readout_dump_level, readout_bias_wake and readout_bias_current_hold are not met and stand in signoff/pending. The attempts recorded below were run on the schematic cell with the schematic stack at tt, 27 C (`signoff sim signoff/cim_column.toml bias --schematic --corner tt --at temp=27` and copies of its deck), unless a line says otherwise.
+### 10.1 Power-down state
 
-The step figure went through these attempts.
+In power-down every net of the cell is clamped to a rail or preset from the divider (section 3). tests/cim_bias_powerdown.test checks this at the nine points on the schematic cell with the schematic stack. It runs the bench's operating point with PD high, IREF off and no write, once at a gmin of 1e-12 and once at 1e-15, and fails a net of the cell that moves by more than 10 mV between the two. ngspice's gmin acts on the devices' junctions only, and with it alone not even the first cell's filter moved, so each run also puts the same conductance from every net to ground (gshunt). The test plants that filter, four long PMOS devices switched off by PD in front of a capacitor, in a copy of the cell, and requires it to be found.
+
+The first run of the test on this cell found the VC stack's inner nodes, PB's diode node, the middle nodes of two logic stacks, the dump amplifier's supply and tail nodes, and the drains of PB's mirrors behind their feed switches. Each got a clamp, a switch at the top of its stack, or, for the feed switches, removal, as PB clamped to VDD turns every mirror off. Eight points now hold every net within 10 mV. At ss, -40 C the divider carries 18 pA, and the 1 pA that a gmin of 1e-12 puts on each net moves PRM by 20 mV, PRR and the nets preset from it by 17 mV and VBL by 15 mV; that case is listed as a miss. The divider carries 1.5 nA at tt, 27 C, 0.33 nA at ss, 27 C and 6.9 nA at ff, 27 C, so a string stiff enough at ss, -40 C would draw some three times as much at ff, 27 C, past the power-down share.
+
+The table below gives the cell's current in power-down on the extracted cell at 27 C, in the operating point of an infinitely long sleep and 5 us after entering power-down from operation, and the row readout_bias_pd, the larger.
+
+| Point | Sleep (nA) | 5 us after entering (nA) | Row (nA) |
+|---|---|---|---|
+| tt, 27 C | 3.43 | 3.04 | 3.43 |
+| ss, 27 C | 0.90 | 1.78 | 1.78 |
+| ff, 27 C | 18.61 | 17.57 | 18.61 |
+
+At 125 C the cell draws 70.8 nA at tt, 17.5 nA at ss and 311 nA at ff in power-down; no row holds it. The presets take the charge of the loop node, CH and VC into the divider's lower half on entering power-down (section 3). With the loop node preset to the divider's tap at 5/6 of VDD instead, the current 5 us after entering power-down was 27 nA at ff, 27 C on the schematic, against 17.7 nA now.
+
+### 10.2 Wake
+
+The bench wakes the cell three times from the state of an infinitely long sleep or 5 us of power-down (section 7). The table below gives, for the worst of the three wakes at each point on the extracted cell, how far each band stands from its settled value at the end of its window: I_BL, J, the followers' sinks and the tails at the end of the first 300 ns track, VREF at the first read 500 ns later.
+
+| Point | I_BL (%FS) | J (%) | Sinks (%) | Tails (%) | VREF (mV) |
+|---|---|---|---|---|---|
+| tt, -40 C | 10.5 | 100.0 | 100.0 | 99.1 | 21.6 |
+| tt, 27 C | 7.0 | 100.3 | 99.8 | 71.6 | 21.1 |
+| tt, 125 C | 7.1 | 86.4 | 84.0 | 47.3 | 21.3 |
+| ss, -40 C | 53.2 | 100.0 | 100.0 | 100.2 | 43.3 |
+| ss, 27 C | 28.0 | 100.0 | 100.0 | 100.2 | 45.4 |
+| ss, 125 C | 19.0 | 99.1 | 98.4 | 90.6 | 41.3 |
+| ff, -40 C | 6.9 | 89.5 | 86.8 | 27.4 | 10.3 |
+| ff, 27 C | 5.9 | 59.1 | 56.4 | 17.9 | 9.8 |
+| ff, 125 C | 1.8 | 41.8 | 39.9 | 11.5 | 9.4 |
+
+No band is inside its limit at any point, so wake_ns reads the windows' ends, 796 ns to 799 ns. Run on past the first track in a copy of the deck on the extracted cell, J comes within 0.5% of its settled value some 2.7 us after PD falls at tt, 27 C and 3.6 us after at ss, -40 C, and VREF within 0.3 mV some 2.3 us after at both. The first track starts with PB at VDD, so J, the sinks and the tails come up only as PB falls on the copy's current, once VBN has risen.
+
+The wake of 250 ns is out of reach with this topology. The IREF pin is the loop node, so the loop integrates the difference between IREF and the replica's current on CX and the pin's 0.3 pF outside the block. The pin's capacitance alone over the replica's 5.6 uA/V gives 54 ns at tt, 27 C, and bringing I_BL within 0.1% of full scale from VBN at 0 V takes some six of those, over 300 ns, before the CX and the line add theirs (section 5 predicts 143 ns with CX). The bias lines follow VBN through the copy and PB: NB carries 1.8 pF of the pair's gates on a diode of one bias unit, which settles with some 280 ns once the boosts are off. The attempts below were run on the schematic at tt, 27 C, ss, -40 C, tt, 125 C and ff, 125 C.
+
+1. The presets of the first version: the loop node at 5/6 of VDD, PB and VC at PRR, and eleven sections. Every band was still out at the end of the first track. VBN overshot, with I_BL 30% high at tt, 27 C, and the first track drew 24 uA at tt, 27 C and 41 uA at ff, 125 C with IREF, against the track share of 17.5 uA, since PB at PRR overdrove every mirror at the hot fast corner.
+2. PB preset to 5/6 of VDD, and fewer sections: six drew 21.8 uA at ff, 125 C in the first track, four 18.6 uA, three 16.9 uA and two 15.2 uA. Two were kept; the bands stayed out.
+3. PB clamped to VDD and the loop node and VC preset to PRR, for the power-down current of section 10.1. The first track now draws 7.1 uA to 9.5 uA on the extracted cell, and the bands stay out.
+
+A filter made of four NMOS devices with their gates on VDD, tried on the gate of VREF's sink in place of the first cell's, let NC settle over microseconds through its capacitor, and was taken out with its capacitor.
+
+The run outside CI with 1 ms of power-down before the first wake at ff, 125 C on the extracted cell (`signoff sim signoff/cim_column.toml biassleep --corner ff --at temp=125`) agrees with the start from the operating point. At the first wake it leaves I_BL 1.22% of full scale, J 42.1% and VREF 9.20 mV from their settled values at the ends of their windows, against 1.36%, 41.4% and 9.20 mV from the operating point, and its power-down current at the end of the sleep is 309.7 nA, the operating point's being 309.7 nA. full_scale, the dump level, the hold current and the pin's level agree to four digits. The run steps by up to 20 ns, so its step figure (0.19% against 0.14%) is not comparable. It took 7 minutes on one core.
+
+### 10.3 Drift
+
+The bands drift between their settled windows and the end of their long tracks by 0.06% to 0.24% on the extracted cell, over the 0.05% that the row readout_bias_drift allows, worst at 125 C. J and the followers' sinks drift, and the same figure comes at all three wakes, so it is not the wake's tail: the pair's input tails switch at each track's start and move PB and NB, which settle over microseconds on their lines. In a probe on the schematic at tt, 27 C during this change, the drift fell from 0.107% to 0.009% with the tails' stand-ins held on, and stayed at 0.107% with them switched at their drains. The tails are the pair's, whose re-sizing is the next step of the plan.
+
+## 11. IREF pin
+
+The IREF pin is the replica loop's node: IREF enters it, the cascode MC takes the replica's current from it, and the keeper and the sections follow it down to VBN. Its level is therefore VBN plus the gate voltage of an NMOS follower at about 1 uA with VBN under its source, 0.89 V to 1.16 V. The table below gives VDD less the pin's level in track on the extracted cell, the figure of the row readout_iref_headroom, at the nine points of section 7 and at the two 1.14 V crossings (`signoff sim signoff/cim_column.toml bias --corner ss --at temp=-40 --at vdd=1.14`, and the same at ff, 125 C).
+
+| Point | Pin (V) | VDD less the pin (V) |
+|---|---|---|
+| tt, -40 C | 1.051 | 0.149 |
+| tt, 27 C | 1.028 | 0.172 |
+| tt, 125 C | 0.998 | 0.202 |
+| ss, -40 C | 1.159 | 0.041 |
+| ss, 27 C | 1.142 | 0.058 |
+| ss, 125 C | 1.116 | 0.084 |
+| ff, -40 C | 0.942 | 0.258 |
+| ff, 27 C | 0.918 | 0.282 |
+| ff, 125 C | 0.891 | 0.309 |
+| ss, -40 C, 1.14 V | 1.163 | -0.023 |
+| ff, 125 C, 1.14 V | 0.896 | 0.244 |
+
+The row holds at ff, 125 C alone. At ss, -40 C and 1.14 V the pin sits 23 mV above VDD, where the chip's PMOS bias source cannot feed it, so the cell would not wake there with a real source (design review R25). The run at 1.14 V also gives full_scale 0.94% and a dump level of 23 mV at ss, -40 C, and 0.67% and 3.1 mV at ff, 125 C.
+
+The attempts below were run at ss, -40 C on the schematic, the worst point, as copies of the bench's deck.
+
+1. The cell as built: the pin at 1.159 V, 0.041 V under VDD.
+2. The keeper and the two sections ten times wider, 10u/0.13u, so that they run deeper in weak inversion: the pin at 1.043 V, 0.157 V under VDD.
+3. The same with the keeper's sink at half the current, a string of four units: the pin at 1.025 V, 0.175 V under VDD.
+
+No sizing of the followers closes the gap. At ss, -40 C VBN is 0.585 V, and an sg13_lv_nmos with 0.58 V under its source needed 0.44 V between gate and source at 0.5 uA in a 10 um device (attempt 3), so a follower's gate cannot sit 0.3 V under VDD at 1.2 V, nor under VDD at 1.14 V. The pin must leave the loop node: the replica's drain held at VBL by an amplifier whose output drives the followers, with the pin on the replica's drain at about 0.5 V. That loop has two integrating nodes, the pin and the amplifier's output, and needs its own compensation against the 0.3 pF outside the block; it is not built in this cell. The same change takes the pin's capacitance out of the loop's time constant (section 10).
+
+## 12. Not met and not built
+
+The rows readout_vbn_step, readout_dump_level, readout_bias_wake, readout_bias_drift, readout_iref_headroom and readout_bias_current_hold are not met and stand in signoff/pending, as does the power-down case at ss, -40 C (section 10). The attempts of the wake, the drift and the IREF pin are in sections 10 and 11. The attempts recorded below were run on the schematic cell with the schematic stack at tt, 27 C (`signoff sim signoff/cim_column.toml bias --schematic --corner tt --at temp=27` and copies of its deck), unless a line says otherwise.
+
+The step figure went through these attempts, in the steering change.
 
 1. Steering with the sections out of steady operation and the loop capacitor at 80 fF gave 2.66%. VBN rang with a period of about 250 ns, as the keeper's pole on the line lay under the loop's crossing.
 2. A loop capacitor of 0.5 pF gave 0.87% and one of 1 pF 0.79%. The ringing was gone, and 0.5 pF was kept.
 3. Changes of the dump regulator alone (a 1 uA standing sink, a narrower pair, 200 fF to 300 fF on DG) left 0.79% to 0.97%. With the pair's input tails held enabled, the steps to codes 8 and 12 fell to 0.013% and 0.06%: the tails' enables kick PB by about 20 mV at each track, and PB's mirror fed the keeper's sink. A cascoded copy starved PB, a 1 pF filter on the keeper's sink line slowed the wake past the first step, and PB's diode at twice the current halved the figure at a cost of 0.5 uA.
 4. The keeper's sink made a unit string on VBN, with the standing sink at 1 uA and a 20 um follower, gave 0.58%, 0.12% and 0.14% after the three steps, and was kept. PB's diode at twice the current then changed nothing.
 
-On the extracted cell the steps to codes 8 and 12 read 0.04% to 0.21%, and the step to code 16 0.19% to 0.64%. The step to code 16 comes 700 ns after the wake track, while VBL still drifts by about 1 mV every 100 ns and the replica's drain with it; that is the wake, which is the next step of the plan. The kick on PB comes from the pair's input tails, which switch at their sources; a tail switched at its drain would not step its gate-source capacitance, and the pair's re-sizing is where that belongs. The dump line's ringing at code 16, where the follower carries only the standing sink, moves VBL through the pair's 4u/4u gate.
+With the power-down change the step to code 16 comes 4 us after the wake, and the extracted cell reads 0.08% to 0.18% after it and 0.03% to 0.12% after the steps to codes 8 and 12. The kick on PB comes from the pair's input tails, which switch at their sources. In a probe on the schematic at tt, 27 C during this change, the figure moved only from 0.138% to 0.134% with the tails' stand-ins held on, and to 0.130% with them switched at their drains, so the kick is not the whole of the step figure. The step to code 16 starts from a hold in which DUMP carries every unit.
 
-The hold current went through these attempts: steering took the sections out of steady tracking (track 19.7 uA to 24.6 uA became 4.1 uA to 5.2 uA, hold unchanged at first); the copy into PB went to half of IREF with PB's diode at two units (0.5 uA less); the keeper's sink line and its feed went with the unit string on VBN (0.25 uA less). The cell draws 4.10 uA to 5.18 uA in hold with IREF on the extracted cell. IREF takes 1 uA, the keeper's unit string 1 uA and the dump amplifier 0.5 uA, which already fills the share of 2.5 uA; PB's copy takes 0.5 uA, the feeds of NB, NC and VREF 0.25 uA each and VC and VBL 0.125 uA each. The share holds only with a keeper and a dump amplifier of a few hundred nanoamperes between them, and with bias lines fed from IREF's own path.
+The hold current went through these attempts: steering took the sections out of steady tracking (track 19.7 uA to 24.6 uA became 4.1 uA to 5.2 uA, hold unchanged at first); the copy into PB went to half of IREF with PB's diode at two units (0.5 uA less); the keeper's sink line and its feed went with the unit string on VBN (0.25 uA less). The cell draws 4.11 uA to 4.56 uA in hold with IREF on the extracted cell. IREF takes 1 uA, the keeper's unit string 1 uA and the dump amplifier 0.5 uA, which already fills the share of 2.5 uA; PB's copy takes 0.5 uA, the feeds of NB, NC and VREF 0.25 uA each and VC and VBL 0.125 uA each. The share holds only with a keeper and a dump amplifier of a few hundred nanoamperes between them, and with bias lines fed from IREF's own path.
 
-The dump level misses at ss, 27 C and 125 C and at tt, 125 C, in the window that follows the wake (section 7). In the steady windows the worst is 9.4 mV, inside the limit by 0.6 mV.
+The dump level misses at the three ss points, where the regulator's pair holds DUMP some 10 mV under VBL in the settled windows (section 5 predicts -5.3 mV to -7.7 mV on the schematic; the extracted cell sits 2 mV to 4 mV lower).
 
-The first power-up of the supply was not run. The bench was not run at the 1.14 V and 1.26 V crossings. The IREF pin sits at the loop node, 0.92 V to 1.16 V; its headroom row comes with the next step of the plan.
+The first power-up of the supply was not run. The bench was not run at 1.26 V.

@@ -21,19 +21,23 @@ The review of the read-out, the feasibility probes and the review of the built p
 
 | No. | Finding | State | Covered by |
 |---|---|---|---|
-| R9 | VBN cannot wake within 500 ns, and H_ref is taken before it settles. | covered by a bench-side copy; the driver's wake not met | tests/cim_bias_diode.test runs the bias bench with the plain diode of the probe on VBN at tt, 27 C: I_BL takes 1.87 us to come within 1% of its value 2.3 us after t0, against the probe's 1.8 us. The cell's driver brings I_BL within 0.1% by 227 ns to 286 ns at four of the nine points on the extracted cell and not within the 300 ns track at five; the row readout_bias_wake is listed in signoff/pending (cim_bias datasheet, section 7). H_ref comes with the read-out's wake bench. |
-| R10 | Every sample kicks VBN. | removed by steering; the step row not met | The bitcells steer their unit current (cim_bitcell datasheet, section 1), so the inputs no longer move the units' channel charge: the bench-side copy with a plain diode on VBN in tests/cim_bias_diode.test reads 0.014% and 0.003% of full scale after the steps to codes 8 and 12 at tt, 27 C on the schematic, where the switched stack of the first cell gave 10.8%. With the cell's own driver the extracted cell reads 0.04% to 0.21% after those steps and 0.19% to 0.64% after the step to code 16, for the causes in the cim_bias datasheet, section 10; the row readout_vbn_step is listed in signoff/pending. |
+| R9 | VBN cannot wake within 500 ns, and H_ref is taken before it settles. | covered by a bench-side copy; the driver's wake not met | tests/cim_bias_diode.test runs the bias bench with the plain diode of the probe on VBN at tt, 27 C: I_BL takes 2.18 us to come within 1% of its settled value, against the probe's 1.8 us. The cell's driver does not bring every band in by the end of the first 300 ns track at any of the nine points on the extracted cell, from the state of an infinitely long sleep; the row readout_bias_wake is listed in signoff/pending (cim_bias datasheet, section 10). H_ref comes with the read-out's wake bench. |
+| R10 | Every sample kicks VBN. | removed by steering; the step row not met | The bitcells steer their unit current (cim_bitcell datasheet, section 1), so the inputs no longer move the units' channel charge: the bench-side copy with a plain diode on VBN in tests/cim_bias_diode.test reads 0.018% and 0.006% of full scale after the steps to codes 8 and 12 at tt, 27 C on the schematic, where the switched stack of the first cell gave 10.8%. With the cell's own driver the extracted cell reads 0.03% to 0.12% after those steps and 0.08% to 0.18% after the step to code 16, for the causes in the cim_bias datasheet, section 12; the row readout_vbn_step is listed in signoff/pending. |
 | R11 | Switch leakage with a rail across it droops the held gate. | covered on the extracted pair | No device on a held gate has a rail across it in hold, and both cells go through the same phases (si_pair datasheet, section 9). The row pair_droop reads the droop with the bitline side in hold and OUTN at 0.4 V and at 0.8 V: 0.367% of full scale at ff, 125 C. tests/si_pair_hold.test is a bench-side copy that pulls A, the far side of S2, to VSS in hold: at ff, 125 C on the schematic the droop rises from 0.34% to 0.71% in the memory cell and from 0.26% to 0.63% in the reference cell, and the test requires 1.5 times or more. |
-| R17 | The VBN driver fits only just, and its followers' offset goes to every unit current. | measured; 3 sigma met, hold budget not met | The followers sit inside the replica loop, so their offset does not reach VBN. The replica is two strings of four unit devices, four times a unit's gate area: full_scale is 0.052% to 0.784% at the nine points on the extracted cell, and forty mismatch samples give a mean plus 3 sigma of 1.30% (row readout_full_scale_3sigma, met; 2.16% with the one-unit replica before). The cell draws 4.10 uA to 5.18 uA with IREF in hold and 4.07 uA to 5.15 uA in track against shares of 2.5 uA and 17.5 uA (cim_bias datasheet, sections 7 and 10). |
+| R17 | The VBN driver fits only just, and its followers' offset goes to every unit current. | measured; 3 sigma met, hold budget not met | The followers sit inside the replica loop, so their offset does not reach VBN. The replica is two strings of four unit devices, four times a unit's gate area: full_scale is 0.043% to 0.703% at the nine points on the extracted cell, and forty mismatch samples give a mean plus 3 sigma of 1.00% (row readout_full_scale_3sigma, met; 2.16% with the one-unit replica before). The cell draws 4.11 uA to 4.56 uA with IREF in hold against a share of 2.5 uA (cim_bias datasheet, sections 7 and 12). |
 | R18 | Trapezoidal integration hides the bitline current. | covered | The bias benches run with Gear integration, as the pair's and the bitcell's do. |
 | R14 | A single-stage regulating amplifier leaves the output resistance short. | covered on the extracted pair | The regulating amplifier has two stages behind followers. The row pair_held_error reads H with the outputs at (0.8, 0.4) V and (0.4, 0.8) V besides the equal pairs: 0.66% at worst, at tt and ff, -40 C, and the reading at (0.8, 0.4) V is the worst at every point. The cell's predicted rout of 7.8 MOhm to 14 MOhm is set by J, and tests/si_pair_predictions.test compares it with an AC run (ratio 1.21). |
 | R15 | Droop at ff, 125 C was twice its share with the two gates at different voltages. | covered on the extracted pair | The row pair_droop: 0.367% at ff, 125 C against half of 1%; the schematic gives 0.337%. |
 | R19 | The memory's own gate current, not switch leakage, sets the droop. | covered on the extracted pair | The memory is 20u/1u as four units, at a lower gate-source voltage at full scale. The size step predicts -62.6 nA of droop at ff, 125 C, the transient of tests/si_pair_predictions.test agrees within a ratio of 0.90, and pair_droop measures 0.367%. |
 | R21 | At ss, 125 C the cell missed held error for a cause not known then. | covered on the extracted pair | The si_pair datasheet, section 7, explains it: the probe's input loop had little phase margin with the regulating loop at its crossover, and this pair's regulating loop crosses at four times the input loop's crossover. ss, 125 C gives 0.394% on the schematic and 0.640% extracted. On an earlier version of the layout the same cause came back at every point through 1.65 fF from D onto the regulating amplifier's first-stage output: the input loop rang at about 8 MHz and the held error reached 4.58% at ff, 27 C, until the routing kept aggressors off that node. |
-| R26 | The built pair and bias cell overran the budget. | for the bias cell: track met, hold not met | Steering took the eleven sections out of steady tracking, and they now run in the first track after power-down only. The extracted cell draws 4.07 uA to 5.15 uA with IREF in track (row readout_bias_current_track, met) and 4.10 uA to 5.18 uA in hold (row readout_bias_current_hold, listed with three recorded attempts in the cim_bias datasheet, section 10). The pair's share is the pair's own re-sizing. |
-| R27 | Steering removes the VBN kick only with a dump line held at the bitline's level. | covered by a bench-side copy; the dump level not met at 3 of 9 points | The bitcell's dump path is two switches of the bitline path's sizes, and the bias cell holds DUMP with an NMOS follower from VDDC inside an amplifier loop referenced to VBL. tests/cim_bias_diode.test ties DUMP to VDDC in a bench-side copy with a plain diode on VBN: the steps to codes 8 and 12 read 0.073% and 0.122% at tt, 27 C on the schematic, against 0.014% and 0.003% with the regulator, and the test requires over 0.1% and at least twice the regulated figure. The size step predicts the gap of a unit's drain between its two states (-4.77 mV at tt, 27 C, code 0) and the bench measures -4.40 mV (ratio 0.92). The row readout_dump_level holds DUMP within 10 mV of VBL: 9.4 mV at worst in the steady windows of the extracted cell, 10.7 mV to 44 mV in the window after the wake at three points (listed). |
+| R26 | The built pair and bias cell overran the budget. | for the bias cell: track met, hold not met | Steering took the sections out of steady tracking, and two of them now run in the first track after power-down only. The extracted cell draws 7.1 uA to 9.5 uA with IREF in that track and 4.1 uA to 4.5 uA in a steady track (row readout_bias_current_track, the larger of the two, met), and 4.11 uA to 4.56 uA in hold (row readout_bias_current_hold, listed with three recorded attempts in the cim_bias datasheet, section 12). The pair's share is the pair's own re-sizing. |
+| R27 | Steering removes the VBN kick only with a dump line held at the bitline's level. | covered by a bench-side copy; the dump level not met at 3 of 9 points | The bitcell's dump path is two switches of the bitline path's sizes, and the bias cell holds DUMP with an NMOS follower from VDDC inside an amplifier loop referenced to VBL. tests/cim_bias_diode.test ties DUMP to VDDC in a bench-side copy with a plain diode on VBN: the steps to codes 8 and 12 read 0.082% and 0.104% at tt, 27 C on the schematic, against 0.018% and 0.006% with the regulator, and the test requires over 0.1% and at least twice the regulated figure. The size step predicts the gap of a unit's drain between its two states (-4.77 mV at tt, 27 C, code 0) and the bench measures -4.06 mV (ratio 0.85). The row readout_dump_level holds DUMP within 10 mV of VBL in the settled windows of codes 0, 16, 8 and 12: 1.6 mV to 11.1 mV on the extracted cell, over 10 mV at the three ss points (listed). |
 | R28 | Steering broke the definition of the bitline current. | covered | The pins VDDC and VSSC make the bitline current I(VSSC) - I(VDDC) in both bias benches. tests/cim_bias.test runs the bench's lines on planted currents: a dump line that carries 8 uA leaves I_BL as planted, a leak of 0.4 uA from DUMP into BL shows as a full scale 2.5% low, which fails, and a deck with no VDDC source fails. The full-scale bench's lines are tested the same way with the standing sink fed from VDDC. |
-| R23 | The wake needs every bias current within 0.5% of final before the sample, and VREF steady to 0.3 mV. | measured; not met | The row readout_bias_wake times J, the followers' sinks and the tails of the pair's stand-ins against 0.5% in ratio up to the end of the first track, and VREF against 0.3 mV up to the first read: 328 ns to 365 ns on the extracted cell, VREF being the last at every point. J and the sinks are not inside 0.5% by the end of the first 300 ns track at any point; NB carries 1.8 pF of the pair's gates. |
+| R23 | The wake needs every bias current within 0.5% of final before the sample, and VREF steady to 0.3 mV. | measured; not met | The row readout_bias_wake times J, the followers' sinks and the tails of the pair's stand-ins against 0.5% in ratio up to the end of the first track, I_BL against 0.1% of full scale, and VREF against 0.3 mV up to the first read, at three wakes, each against its values 5 us after the wake. No band is in by the end of its window at any point on the extracted cell (cim_bias datasheet, section 10). |
+| R24 | The bias cell's wake holds only after a power-down of 5 us. | power-down state covered at eight of nine points; the wake not met | Every net of the cell is clamped to a rail or preset from the divider in power-down (cim_bias datasheet, section 3). tests/cim_bias_powerdown.test runs the power-down operating point at a gmin of 1e-12 and 1e-15, with the same conductance from every net to ground, at the nine points on the schematic: no net moves by more than 10 mV at eight points, and at ss, -40 C the divider's 18 pA lets PRM, PRR and the nets preset from them move by up to 24 mV (listed as a miss). The first cell's filter, planted in a copy, is found at every point. The bias benches start with PD high at time 0 and take settled values 5 us after each wake. The run with 1 ms of power-down at ff, 125 C on the extracted cell agrees with the start from the operating point (cim_bias datasheet, section 10). |
+| R25 | The IREF pin leaves the chip's bias source no room. | measured; not met | The row readout_iref_headroom holds VDD less the pin's level in track to 0.3 V at the nine points: 0.041 V to 0.309 V on the extracted cell, and less at 1.14 V (cim_bias datasheet, section 11). The pin is still the replica loop's node; the row is listed with its analysis and three recorded attempts. |
+| R30 | The wake row could pass without a correct wake, and could not see the dump line. | covered for the bias cell | The bias bench writes the weights in power-down, wakes at codes 16, 8 and 0, and prints I_BL in each wake's settled window: 16.1 uA, 7.99 uA and 0 uA at tt, 27 C on the extracted cell, so the writes in power-down took. Cells 1, 3, 5 and 7, written 0 for the pattern step, are written 1 again in power-down before the wake at code 8. tests/cim_bias.test checks the wake figure over the three wakes in both orders. H_ref comes with the read-out's wake bench. |
+| R31 | IREF's own wake was left out. | covered in the benches | In power-down the IREF pin is held at PRR, 0.8 V, against 0.89 V to 1.16 V in operation. Both bias benches raise IREF's source in 10 ns into 0.3 pF outside the block at every wake. |
 
 ## 3. Cases of the second review
 
@@ -78,3 +82,11 @@ The times below were taken on the 8-core machine of this project on one run each
 | one full-scale bench on the extracted cell and stack, tt, 27 C, within the whole sign-off | 43 s | about 0.7 core-min |
 | one bitcell bench on the extracted steering cell, tt, 27 C (ngspice's own count) | 3.2 s | 3.2 s |
 | .ci/run on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it, all stages, with the steering stack and the dump regulator (commit fd6f2ca) | 16 min 5 s | 71.4 core-min |
+| .ci/run on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it, all stages, with the steering stack and the dump regulator (commit 0f1ca0d) | 19 min 36 s | 99.2 core-min |
+| one bias bench on the schematic at tt, 27 C, 34.2 us with three wakes and steps of at most 2 ns | 67 s | 1.1 core-min |
+| one bias bench on the extracted cell and stack, tt, 27 C, steps of at most 5 ns, alone on the machine | 71 s | 1.1 core-min |
+| the same with steps of at most 2 ns, within a sign-off run | 2 min 41 s | about 2.7 core-min |
+| the full-scale bench at nine points and 40 mismatch samples on the extracted cell, `signoff sim signoff/cim_column.toml biasfs --samples 40`, steps of at most 5 ns and a gmin of 1e-11 | 3 min 41 s | 27.1 core-min |
+| `signoff run signoff/cim_column.toml -v`, whole, with the bias cell's power-down state | 9 min 11 s | 58.1 core-min |
+| the bias bench with 1 ms of power-down, ff, 125 C, extracted, `signoff sim signoff/cim_column.toml biassleep --corner ff --at temp=125` | 7 min 4 s | 6.1 core-min |
+| `tclsh tests/all.tcl -file cim_bias_powerdown.test`, eighteen operating points | 14 s | 0.9 core-min |
