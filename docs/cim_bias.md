@@ -123,7 +123,7 @@ Over the nine points the prediction runs from -7.68 mV (ss, 27 C, code 0) to 4.7
 
 ## 6. Layout
 
-layout/cim_bias.py draws the cell through the kit's SG13_dev PCells from build/netlists/cim_bias.spice and the sizes. It measures 89.58 um by 79.38 um; signoff's area figure is 7110.9 um2, against 7597 um2 before the power-down change, which took out the filter of VREF's sink and its capacitor. Eight rows of devices run under a band of three capacitors. The logic and the divider stand at the left of the two lowest rows, each divider device in an n-well of its own tied to its source, and the wake feeds' switches with their clamps stand in the second row. The PB mirrors fill the fourth row, led by MXP and MHS: at the row's right end S, now MHS's gate, ran 56 um beside PB and coupled 3.5 fF to it in the extracted cell. The copy string ends the fifth row. The keeper's sink and the replica's two strings share one diffusion in the sixth row. The dump regulator's pair, follower, standing sink and clamps fill the seventh row under its mirror and supply switch in the top row, which keeps DG short. The IREF label sits on the loop node's trunk at the cell's bottom edge, and DUMP, VDDC and VSSC are labelled on Metal4 there too. The loop node, the held node, VC, DG, VBN, NB, NC, PB, VREF and DUMP are kept a free track from the logic nets, PD, PDB and the switched drains. The extracted netlist holds 511 fF of wiring.
+layout/cim_bias.py draws the cell through the kit's SG13_dev PCells from build/netlists/cim_bias.spice and the sizes. It measures 89.58 um by 79.38 um; signoff's area figure is 7110.9 um2, against 7597 um2 before the power-down change, which took out the filter of VREF's sink and its capacitor. Eight rows of devices run under a band of three capacitors. The logic and the divider stand at the left of the two lowest rows, each divider device in an n-well of its own tied to its source, and the wake feeds' switches with their clamps stand in the second row. The PB mirrors fill the fourth row behind MXP and MHS. With those two at the row's right end, S, now MHS's gate, ran 56 um beside PB and coupled 3.5 fF to it in the extracted cell. The copy string ends the fifth row. The keeper's sink and the replica's two strings share one diffusion in the sixth row. The dump regulator's pair, follower, standing sink and clamps fill the seventh row under its mirror and supply switch in the top row, which keeps DG short. The IREF label sits on the loop node's trunk at the cell's bottom edge, and DUMP, VDDC and VSSC are labelled on Metal4 there too. The loop node, the held node, VC, DG, VBN, NB, NC, PB, VREF and DUMP are kept a free track from the logic nets, PD, PDB and the switched drains. The extracted netlist holds 511 fF of wiring.
 
 The cell passes signoff's drc, lvs (121 devices of the schematic, 16 ports) and pex, and `make lvs-kit` matches it. The taps are drawn as plain tap diffusion, not the kit's ntap1 and ptap1 cells.
 
@@ -148,7 +148,7 @@ The bench starts with PD high at time 0, so that its operating point is the stat
 
 The bench benches/cim_bias_fs.spice starts in power-down, writes the weights there, wakes the cell at 200 ns with SAMPLE and all inputs high and IREF rising as in the bias bench, and prints full_scale_pct = \|I_BL(16)/16 - IREF\| / IREF after 2.8 us, with I_BL = I(VSSC) - I(VDDC). It wakes once, at code 16, as the forty mismatch samples run on it; the wakes at codes 8 and 0 run in the bias bench. It steps by at most 5 ns with a gmin of 1e-11. The 10 fF on IREF's own source is gone, as the pin's 0.3 pF now sits there. With the default gmin one sample of forty (sample 8) stopped over the write for a time step too small at the source's node; with steps of 2 ns or a gmin of 1e-11 it ran, with the same figure to six digits, and the forty samples and nine points all ran with 5 ns and 1e-11 in 27 core-minutes, against 50 with 2 ns.
 
-The table below holds the figures of `signoff run signoff/cim_column.toml -v` on the extracted cell (RC) with the extracted stack (C), at the nine points, on the commit that gave the cell its power-down state (run of 2026-12-24, 58 core-min on 8 cores).
+The table below holds the figures of `signoff run signoff/cim_column.toml -v` on the extracted cell (RC) with the extracted stack (C), at the nine points, on commit 1fc3394 (9 min 11 s and 58 core-min for the whole sign-off on 8 cores).
 
 | Point | full_scale (%) | Step 0 to 16 (%FS) | Step 16 to 8 (%FS) | Step 8 to 12 (%FS) | dump_mv | drift (%) | Hold (uA) | First track (uA) | Steady track (uA) | VBL (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -161,7 +161,8 @@ The table below holds the figures of `signoff run signoff/cim_column.toml -v` on
 | ff, -40 C | 0.181 | 0.177 | 0.120 | 0.042 | 2.3 | 0.062 | 4.18 | 7.48 | 4.15 | 0.445 |
 | ff, 27 C | 0.182 | 0.128 | 0.096 | 0.045 | 1.6 | 0.123 | 4.21 | 7.83 | 4.18 | 0.450 |
 | ff, 125 C | 0.732 | 0.144 | 0.093 | 0.030 | 4.8 | 0.192 | 4.56 | 9.54 | 4.53 | 0.460 |
-The full-scale bench gives 0.043% to 0.703% at the nine points, worst at ff, 125 C. Forty mismatch samples at tt, 27 C give a mean plus 3 sigma of 1.00%, against 1.30% before the power-down change; the bench's IREF source now rises into 0.3 pF, which the earlier 10 fF did not. The dump line sits within 10 mV of VBL in every settled window at six points and 10.5 mV to 11.1 mV low at the three ss points. I_BL in the three wakes' settled windows is 15.99 uA, 8.00 uA and 0.001 uA at tt, 27 C, so the writes in power-down took. The wake, the power-down current and the IREF pin are in sections 10 and 11.
+
+The full-scale bench gives 0.043% to 0.703% at the nine points, worst at ff, 125 C. Forty mismatch samples at tt, 27 C give a mean plus 3 sigma of 1.00%, against 1.30% before the power-down change. The cause of that change was not studied; the bench now starts in power-down and its IREF source rises into 0.3 pF. The dump line sits within 10 mV of VBL in every settled window at six points and 10.5 mV to 11.1 mV low at the three ss points. I_BL in the three wakes' settled windows is 15.99 uA, 8.00 uA and 0.001 uA at tt, 27 C, so the writes in power-down took. The wake, the power-down current and the IREF pin are in sections 10 and 11.
 
 The rows are in the table below. Those not met stand in signoff/pending with these figures.
 
@@ -250,7 +251,7 @@ The bench wakes the cell three times from the state of an infinitely long sleep 
 
 No band is inside its limit at any point, so wake_ns reads the windows' ends, 796 ns to 799 ns. Run on past the first track in a copy of the deck on the extracted cell, J comes within 0.5% of its settled value some 2.7 us after PD falls at tt, 27 C and 3.6 us after at ss, -40 C, and VREF within 0.3 mV some 2.3 us after at both. The first track starts with PB at VDD, so J, the sinks and the tails come up only as PB falls on the copy's current, once VBN has risen.
 
-The wake of 250 ns is out of reach with this topology. The IREF pin is the loop node, so the loop integrates the difference between IREF and the replica's current on CX and the pin's 0.3 pF outside the block. The pin's capacitance alone over the replica's 5.6 uA/V gives 54 ns at tt, 27 C, and bringing I_BL within 0.1% of full scale from VBN at 0 V takes some six of those, over 300 ns, before the CX and the line add theirs (section 5 predicts 143 ns with CX). The bias lines follow VBN through the copy and PB: NB carries 1.8 pF of the pair's gates on a diode of one bias unit, which settles with some 280 ns once the boosts are off. The attempts below were run on the schematic at tt, 27 C, ss, -40 C, tt, 125 C and ff, 125 C.
+The wake of 250 ns is out of reach with this topology. The IREF pin is the loop node, so the loop integrates the difference between IREF and the replica's current on CX and the pin's 0.3 pF outside the block. The pin's capacitance alone over the replica's 5.6 uA/V gives 54 ns at tt, 27 C, and bringing I_BL within 0.1% of full scale from VBN at 0 V takes some six of those, over 300 ns, before the CX and the line add theirs (section 5 predicts 143 ns with CX). The bias lines follow VBN through the copy and PB: NB carries 1.8 pF of the pair's gates on a diode of one bias unit, an estimated 280 ns once the boosts are off. The attempts below were run on the schematic at tt, 27 C, ss, -40 C, tt, 125 C and ff, 125 C.
 
 1. The presets of the first version: the loop node at 5/6 of VDD, PB and VC at PRR, and eleven sections. Every band was still out at the end of the first track. VBN overshot, with I_BL 30% high at tt, 27 C, and the first track drew 24 uA at tt, 27 C and 41 uA at ff, 125 C with IREF, against the track share of 17.5 uA, since PB at PRR overdrove every mirror at the hot fast corner.
 2. PB preset to 5/6 of VDD, and fewer sections: six drew 21.8 uA at ff, 125 C in the first track, four 18.6 uA, three 16.9 uA and two 15.2 uA. Two were kept; the bands stayed out.
@@ -290,7 +291,7 @@ The attempts below were run at ss, -40 C on the schematic, the worst point, as c
 2. The keeper and the two sections ten times wider, 10u/0.13u, so that they run deeper in weak inversion: the pin at 1.043 V, 0.157 V under VDD.
 3. The same with the keeper's sink at half the current, a string of four units: the pin at 1.025 V, 0.175 V under VDD.
 
-No sizing of the followers closes the gap. At ss, -40 C VBN is 0.585 V, and an sg13_lv_nmos with 0.58 V under its source needed 0.44 V between gate and source at 0.5 uA in a 10 um device (attempt 3), so a follower's gate cannot sit 0.3 V under VDD at 1.2 V, nor under VDD at 1.14 V. The pin must leave the loop node: the replica's drain held at VBL by an amplifier whose output drives the followers, with the pin on the replica's drain at about 0.5 V. That loop has two integrating nodes, the pin and the amplifier's output, and needs its own compensation against the 0.3 pF outside the block; it is not built in this cell. The same change takes the pin's capacitance out of the loop's time constant (section 10).
+No sizing of the followers closes the gap. At ss, -40 C VBN is 0.585 V, and an sg13_lv_nmos with 0.58 V under its source needed 0.44 V between gate and source at 0.5 uA in a 10 um device (attempt 3), so a follower's gate sits at 1.03 V at best, 0.17 V under VDD at 1.2 V and 0.11 V under it at 1.14 V. The pin must leave the loop node: the replica's drain held at VBL by an amplifier whose output drives the followers, with the pin on the replica's drain at about 0.5 V. That loop has two integrating nodes, the pin and the amplifier's output, and needs its own compensation against the 0.3 pF outside the block; it is not built in this cell. The same change takes the pin's capacitance out of the loop's time constant (section 10).
 
 ## 12. Not met and not built
 
