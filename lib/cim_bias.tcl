@@ -1004,11 +1004,17 @@ proc cim_bias::instance_line {instance} {
     }
 }
 
+# A deck's title and the kit's models at a condition
+proc cim_bias::header {title condition} {
+    lassign $condition corner temp
+    return [list $title ".lib cornerMOSlv.lib mos_$corner" ".lib cornerCAP.lib [si_pair::cap_corner $corner]" \
+        ".lib cornerRES.lib res_typ" ".temp $temp"]
+}
+
 proc cim_bias::bench_deck {sizes design condition stack {replace {}} {extra {}}} {
     lassign $condition corner temp vdd
     set bench [bench $sizes $design]
-    set lines [list "cim_bias bench, [si_pair::label $condition]" ".lib cornerMOSlv.lib mos_$corner" \
-        ".lib cornerCAP.lib [si_pair::cap_corner $corner]" ".lib cornerRES.lib res_typ" ".temp $temp"]
+    set lines [header "cim_bias bench, [si_pair::label $condition]" $condition]
     foreach instance [dict get $bench instances] {
         lappend lines [instance_line $instance]
     }
@@ -1065,9 +1071,7 @@ proc cim_bias::nets {bench text} {
 proc cim_bias::powerdown_deck {sizes design condition stack gmin {replace {}}} {
     lassign $condition corner temp vdd
     set bench [bench $sizes $design]
-    set lines [list "cim_bias power-down state, [si_pair::label $condition], gmin $gmin" \
-        ".lib cornerMOSlv.lib mos_$corner" ".lib cornerCAP.lib [si_pair::cap_corner $corner]" \
-        ".lib cornerRES.lib res_typ" ".temp $temp"]
+    set lines [header "cim_bias power-down state, [si_pair::label $condition], gmin $gmin" $condition]
     set held {vpd {{vdd}} iref 0 vsample 0 venb {{vdd}} vinlow 0 vinhigh 0 vwl 0 vwlz 0}
     foreach instance [dict get $bench instances] {
         set name [dict get $instance name]

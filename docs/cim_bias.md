@@ -221,7 +221,7 @@ The bench's measures are tested in tests/cim_bias.test on decks whose currents a
 
 In power-down every net of the cell is clamped to a rail or preset from the divider (section 3). tests/cim_bias_powerdown.test checks this at the nine points on the schematic cell with the schematic stack. It runs the bench's operating point with PD high, IREF off and no write, once at a gmin of 1e-12 and once at 1e-15, and fails a net of the cell that moves by more than 10 mV between the two. ngspice's gmin acts on the devices' junctions only, and with it alone not even the first cell's filter moved, so each run also puts the same conductance from every net to ground (gshunt). The test plants that filter, four long PMOS devices switched off by PD in front of a capacitor, in a copy of the cell, and requires it to be found.
 
-The first run of the test on this cell found the VC stack's inner nodes, PB's diode node, the middle nodes of two logic stacks, the dump amplifier's supply and tail nodes, and the drains of PB's mirrors behind their feed switches. Each got a clamp, a switch at the top of its stack, or, for the feed switches, removal, as PB clamped to VDD turns every mirror off. Eight points now hold every net within 10 mV. At ss, -40 C the divider carries 18 pA, and the 1 pA that a gmin of 1e-12 puts on each net moves PRM by 20 mV, PRR and the nets preset from it by 17 mV and VBL by 15 mV; that case is listed as a miss. The divider carries 1.5 nA at tt, 27 C, 0.33 nA at ss, 27 C and 6.9 nA at ff, 27 C, so a string stiff enough at ss, -40 C would draw some three times as much at ff, 27 C, past the power-down share.
+The first run of the test on this cell found the VC stack's inner nodes, PB's diode node, the middle nodes of two logic stacks, the dump amplifier's supply and tail nodes, and the drains of PB's mirrors behind their feed switches. Each got a clamp, a new order of its stack (MLH1 and MLH2), a switch at the top of its stack (MVCT), or, for the feed switches, removal, as PB clamped to VDD turns every mirror off. Eight points now hold every net within 10 mV. At ss, -40 C the divider carries 18 pA, and the 1 pA that a gmin of 1e-12 puts on each net moves PRM by 20 mV, PRR and the nets preset from it by 17 mV and VBL by 15 mV; that case is listed as a miss. The divider carries 1.5 nA at tt, 27 C, 0.33 nA at ss, 27 C and 6.9 nA at ff, 27 C, so a string stiff enough at ss, -40 C would draw some three times as much at ff, 27 C, past the power-down share.
 
 The table below gives the cell's current in power-down on the extracted cell at 27 C, in the operating point of an infinitely long sleep and 5 us after entering power-down from operation, and the row readout_bias_pd, the larger.
 
