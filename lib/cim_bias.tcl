@@ -955,11 +955,12 @@ proc cim_bias::full_scale_bench {sizes design} {
 
     set codes [dict get $design codes]
     set iref [dict get $design lsb]
-    # The default solver, as KLU failed to step some mismatch samples over the write. With ngspice's
-    # default gmin, one sample of forty stopped over the write for a time step too small at the
-    # IREF source's node; a gmin of 1e-11 lets it through with the same figure as steps of 2 ns.
-    set measures [list ".param vdd=[dict get $design vdd]" ".option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11" \
-        ".control" [format "tran 0.1n %.1fn 0 5n" $end] \
+    # The default solver, as KLU failed to step some mismatch samples over the write. Which sample
+    # stops over the write in power-down, for a time step too small at the IREF source's node,
+    # changes with the extraction's net order: one of forty did with steps of 5 ns and a gmin of
+    # 1e-11 in two runs. Steps of 2 ns with a gmin of 1e-10 ran both, with the same figures.
+    set measures [list ".param vdd=[dict get $design vdd]" ".option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10" \
+        ".control" [format "tran 0.1n %.1fn 0 2n" $end] \
         "let ibl = i(vvssc) + i(vvddc)" \
         [format "meas tran ibl_f avg ibl from=%.1fn to=%.1fn" [expr {$end - 300}] $end] \
         "let full_scale_pct = abs(ibl_f / $codes - $iref) / $iref * 100" \

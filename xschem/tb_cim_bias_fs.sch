@@ -169,9 +169,9 @@ C {lab_pin.sym} 440 1740 0 0 {name=l130 lab=INH}
 C {devices/code_shown.sym} 1320 0 0 0 {name=models only_toplevel=true value=".lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ"}
 C {devices/code_shown.sym} 1920 0 0 0 {name=measures only_toplevel=true value=".param vdd=1.2
-.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10
 .control
-tran 0.1n 3000.0n 0 5n
+tran 0.1n 3000.0n 0 2n
 let ibl = i(vvssc) + i(vvddc)
 meas tran ibl_f avg ibl from=2700.0n to=3000.0n
 let full_scale_pct = abs(ibl_f / 16 - 1e-6) / 1e-6 * 100

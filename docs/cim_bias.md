@@ -146,7 +146,7 @@ The bench starts with PD high at time 0, so that its operating point is the stat
 | pd_na | the cell's supply current with IREF off, the larger of the operating point at time 0 (pd_sleep_na) and the last 400 ns of 5 us of power-down entered from operation, twice (pd_entered_na) |
 | iref_headroom_v | VDD less the IREF pin's level, the least over the settled windows of codes 16, 8 and 0 |
 
-The bench benches/cim_bias_fs.spice starts in power-down, writes the weights there, wakes the cell at 200 ns with SAMPLE and all inputs high and IREF rising as in the bias bench, and prints full_scale_pct = \|I_BL(16)/16 - IREF\| / IREF after 2.8 us, with I_BL = I(VSSC) - I(VDDC). It wakes once, at code 16, as the forty mismatch samples run on it; the wakes at codes 8 and 0 run in the bias bench. It steps by at most 5 ns with a gmin of 1e-11. The 10 fF on IREF's own source is gone, as the pin's 0.3 pF now sits there. With the default gmin one sample of forty (sample 8) stopped over the write for a time step too small at the source's node; with steps of 2 ns or a gmin of 1e-11 it ran, with the same figure to six digits, and the forty samples and nine points all ran with 5 ns and 1e-11 in 27 core-minutes, against 50 with 2 ns.
+The bench benches/cim_bias_fs.spice starts in power-down, writes the weights there, wakes the cell at 200 ns with SAMPLE and all inputs high and IREF rising as in the bias bench, and prints full_scale_pct = \|I_BL(16)/16 - IREF\| / IREF after 2.8 us, with I_BL = I(VSSC) - I(VDDC). It wakes once, at code 16, as the forty mismatch samples run on it; the wakes at codes 8 and 0 run in the bias bench. It steps by at most 2 ns with a gmin of 1e-10. The 10 fF on IREF's own source is gone, as the pin's 0.3 pF now sits there. Which mismatch sample stops over the write in power-down, for a time step too small at that source's node, changes with the extraction's net order: with steps of 5 ns one sample of forty stopped with the default gmin (sample 8) and, in a later CI run, with a gmin of 1e-11 (sample 3). Both decks ran with steps of 2 ns or a gmin of 1e-10, with the same figure to six digits, and the bench takes both settings. With 5 ns and 1e-11 the forty samples and nine points took 27 core-minutes, against about 50 with 2 ns.
 
 The table below holds the figures of `signoff run signoff/cim_column.toml -v` on the extracted cell (RC) with the extracted stack (C), at the nine points, on commit 1fc3394 (9 min 11 s and 58 core-min for the whole sign-off on 8 cores).
 
