@@ -143,7 +143,7 @@ The bench starts with PD high at time 0, so that its operating point is the stat
 | wake16_ua, wake8_ua, wake0_ua | I_BL in each wake's settled window, 16 uA, 8 uA and 0 uA when the writes in power-down took |
 | track_ua | the larger of the cell's supply current with IREF averaged over a wake's first track (track_wake_ua, the largest of the three wakes) and over the last 240 ns of a steady track (track_steady_ua) |
 | hold_ua | the cell's supply current with IREF averaged over two holds, the larger |
-| pd_na | the cell's supply current with IREF off, the larger of the operating point at time 0 (pd_sleep_na) and the last 400 ns of 5 us of power-down entered from operation, twice (pd_entered_na) |
+| pd_na | the cell's current from VDD with IREF off, the larger of the operating point at time 0 (pd_sleep_na) and the last 400 ns of 5 us of power-down entered from operation, twice (pd_entered_na). The dump follower's leakage from VDDC is not counted |
 | iref_headroom_v | VDD less the IREF pin's level, the least over the settled windows of codes 16, 8 and 0 |
 
 The bench benches/cim_bias_fs.spice starts in power-down, writes the weights there, wakes the cell at 200 ns with SAMPLE and all inputs high and IREF rising as in the bias bench, and prints full_scale_pct = \|I_BL(16)/16 - IREF\| / IREF after 2.8 us, with I_BL = I(VSSC) - I(VDDC). It wakes once, at code 16, as the forty mismatch samples run on it; the wakes at codes 8 and 0 run in the bias bench. It steps by at most 2 ns with a gmin of 1e-10. The 10 fF on IREF's own source is gone, as the pin's 0.3 pF now sits there. Which mismatch sample stops over the write in power-down, for a time step too small at that source's node, changes with the extraction's net order: with steps of 5 ns one sample of forty stopped with the default gmin (sample 8) and, in a later CI run, with a gmin of 1e-11 (sample 3). Both decks ran with steps of 2 ns or a gmin of 1e-10, with the same figure to six digits, and the bench takes both settings. With 5 ns and 1e-11 the forty samples and nine points took 27 core-minutes, against about 50 with 2 ns.
@@ -176,7 +176,7 @@ The rows are in the table below. Those not met stand in signoff/pending with the
 | readout_bias_drift | at most 0.05% | 0.241%, ss, 125 C (all 9 over) | no |
 | readout_bias_current_hold | at most 2.5 uA | 4.56 uA, ff, 125 C | no |
 | readout_bias_current_track | at most 17.5 uA | 9.54 uA, ff, 125 C, in the first track | yes |
-| readout_bias_pd | at most 20 nA at 27 C | 18.6 nA, ff | yes |
+| readout_bias_pd | at most 20 nA at 27 C | 18.6 nA from VDD, ff | yes |
 | readout_iref_headroom | at least 0.3 V | 0.041 V, ss, -40 C (8 of 9 under) | no |
 
 Beside these figures the datasheet prints the column's own current and the cell's total supply current. The column draws its 16 unit currents from VSSC at every code, 16 uA, and the dump line's standing sink adds 1 uA from VDDC to VSSC. The cell's total supply current is thus its own 4.1 uA to 4.6 uA in hold with IREF, or 7.1 uA to 9.5 uA in the first track after power-down, plus the dumped current from VDDC, which is 16 uA less the bitline current, plus the standing sink's 1 uA.
@@ -223,7 +223,7 @@ In power-down every net of the cell is clamped to a rail or preset from the divi
 
 The first run of the test on this cell found the VC stack's inner nodes, PB's diode node, the middle nodes of two logic stacks, the dump amplifier's supply and tail nodes, and the drains of PB's mirrors behind their feed switches. Each got a clamp, a new order of its stack (MLH1 and MLH2), a switch at the top of its stack (MVCT), or, for the feed switches, removal, as PB clamped to VDD turns every mirror off. Eight points now hold every net within 10 mV. At ss, -40 C the divider carries 18 pA, and the 1 pA that a gmin of 1e-12 puts on each net moves PRM by 20 mV, PRR and the nets preset from it by 17 mV and VBL by 15 mV; that case is listed as a miss. The divider carries 1.5 nA at tt, 27 C, 0.33 nA at ss, 27 C and 6.9 nA at ff, 27 C, so a string stiff enough at ss, -40 C would draw some three times as much at ff, 27 C, past the power-down share.
 
-The table below gives the cell's current in power-down on the extracted cell at 27 C, in the operating point of an infinitely long sleep and 5 us after entering power-down from operation, and the row readout_bias_pd, the larger.
+The table below gives the cell's current from VDD in power-down on the extracted cell at 27 C, in the operating point of an infinitely long sleep and 5 us after entering power-down from operation, and the row readout_bias_pd, the larger.
 
 | Point | Sleep (nA) | 5 us after entering (nA) | Row (nA) |
 |---|---|---|---|
@@ -231,7 +231,7 @@ The table below gives the cell's current in power-down on the extracted cell at 
 | ss, 27 C | 0.90 | 1.78 | 1.78 |
 | ff, 27 C | 18.61 | 17.57 | 18.61 |
 
-At 125 C the cell draws 70.8 nA at tt, 17.5 nA at ss and 311 nA at ff in power-down; no row holds it. The presets take the charge of the loop node, CH and VC into the divider's lower half on entering power-down (section 3). With the loop node preset to the divider's tap at 5/6 of VDD instead, the current 5 us after entering power-down was 27 nA at ff, 27 C on the schematic, against 17.7 nA now.
+At 125 C the cell draws 70.8 nA at tt, 17.5 nA at ss and 311 nA at ff from VDD in power-down; no row holds it. The presets take the charge of the loop node, CH and VC into the divider's lower half on entering power-down (section 3). With the loop node preset to the divider's tap at 5/6 of VDD instead, the current 5 us after entering power-down was 27 nA at ff, 27 C on the schematic, against 17.7 nA now.
 
 ### 10.2 Wake
 
@@ -259,7 +259,7 @@ The wake of 250 ns is out of reach with this topology. The IREF pin is the loop 
 
 A filter made of four NMOS devices with their gates on VDD, tried on the gate of VREF's sink in place of the first cell's, let NC settle over microseconds through its capacitor, and was taken out with its capacitor.
 
-The run outside CI with 1 ms of power-down before the first wake at ff, 125 C on the extracted cell (`signoff sim signoff/cim_column.toml biassleep --corner ff --at temp=125`) agrees with the start from the operating point. At the first wake it leaves I_BL 1.22% of full scale, J 42.1% and VREF 9.20 mV from their settled values at the ends of their windows, against 1.36%, 41.4% and 9.20 mV from the operating point, and its power-down current at the end of the sleep is 309.7 nA, the operating point's being 309.7 nA. full_scale, the dump level, the hold current and the pin's level agree to four digits. The run steps by up to 20 ns, so its step figure (0.19% against 0.14%) is not comparable. It took 7 minutes on one core.
+The run outside CI with 1 ms of power-down before the first wake at ff, 125 C on the extracted cell (`signoff sim signoff/cim_column.toml biassleep --corner ff --at temp=125`) agrees with the start from the operating point. At the first wake it leaves I_BL 1.22% of full scale, J 42.1% and VREF 9.20 mV from their settled values at the ends of their windows, against 1.36%, 41.4% and 9.20 mV from the operating point, and its power-down current from VDD at the end of the sleep is 309.7 nA, the operating point's being 309.7 nA. full_scale, the dump level, the hold current and the pin's level agree to four digits. The run steps by up to 20 ns, so its step figure (0.19% against 0.14%) is not comparable. It took 7 minutes on one core.
 
 ### 10.3 Drift
 
@@ -309,5 +309,7 @@ With the power-down change the step to code 16 comes 4 us after the wake, and th
 The hold current went through these attempts: steering took the sections out of steady tracking (track 19.7 uA to 24.6 uA became 4.1 uA to 5.2 uA, hold unchanged at first); the copy into PB went to half of IREF with PB's diode at two units (0.5 uA less); the keeper's sink line and its feed went with the unit string on VBN (0.25 uA less). The cell draws 4.11 uA to 4.56 uA in hold with IREF on the extracted cell. IREF takes 1 uA, the keeper's unit string 1 uA and the dump amplifier 0.5 uA, which already fills the share of 2.5 uA; PB's copy takes 0.5 uA, the feeds of NB, NC and VREF 0.25 uA each and VC and VBL 0.125 uA each. The share holds only with a keeper and a dump amplifier of a few hundred nanoamperes between them, and with bias lines fed from IREF's own path.
 
 The dump level misses at the three ss points, where the regulator's pair holds DUMP some 10 mV under VBL in the settled windows (section 5 predicts -5.3 mV to -7.7 mV on the schematic; the extracted cell sits 2 mV to 4 mV lower).
+
+Joined by their pins, the built cell and si_pair already miss the column's rows held_error, offset and inl, as the pair's phase steps move NB and NC, and NC moves VREF's sink and so VREF between the sample and the read.
 
 The first power-up of the supply was not run. The bench was not run at 1.26 V.

@@ -17,7 +17,7 @@ The design review of the plan (Design review of the plan, section 2) gave eight 
 
 ## 2. Findings of the read-out review and its probes
 
-The review of the read-out, the feasibility probes and the review of the built parts (Design review of the plan, sections 5 to 7) gave findings R9 to R32. The table below holds those that the pair and the bias cell cover; the others come with the read-out. The runs are on the extracted pair unless the row says otherwise, and the figures are those of the si_pair datasheet, section 7.
+The review of the read-out, the feasibility probes and the review of the built parts (Design review of the plan, sections 5 to 7) gave findings R9 to R32. The table below holds those that the pair and the bias cell cover, and J1, found by joining the built parts; the others come with the read-out. The runs are on the extracted pair unless the row says otherwise, and the figures are those of the si_pair datasheet, section 7.
 
 | No. | Finding | State | Covered by |
 |---|---|---|---|
@@ -29,7 +29,7 @@ The review of the read-out, the feasibility probes and the review of the built p
 | R14 | A single-stage regulating amplifier leaves the output resistance short. | covered on the extracted pair | The regulating amplifier has two stages behind followers. The row pair_held_error reads H with the outputs at (0.8, 0.4) V and (0.4, 0.8) V besides the equal pairs: 0.66% at worst, at tt and ff, -40 C, and the reading at (0.8, 0.4) V is the worst at every point. The cell's predicted rout of 7.8 MOhm to 14 MOhm is set by J, and tests/si_pair_predictions.test compares it with an AC run (ratio 1.21). |
 | R15 | Droop at ff, 125 C was twice its share with the two gates at different voltages. | covered on the extracted pair | The row pair_droop: 0.367% at ff, 125 C against half of 1%; the schematic gives 0.337%. |
 | R19 | The memory's own gate current, not switch leakage, sets the droop. | covered on the extracted pair | The memory is 20u/1u as four units, at a lower gate-source voltage at full scale. The size step predicts -62.6 nA of droop at ff, 125 C, the transient of tests/si_pair_predictions.test agrees within a ratio of 0.90, and pair_droop measures 0.367%. |
-| R21 | At ss, 125 C the cell missed held error for a cause not known then. | covered on the extracted pair | The si_pair datasheet, section 7, explains it: the probe's input loop had little phase margin with the regulating loop at its crossover, and this pair's regulating loop crosses at four times the input loop's crossover. ss, 125 C gives 0.394% on the schematic and 0.640% extracted. On an earlier version of the layout the same cause came back at every point through 1.65 fF from D onto the regulating amplifier's first-stage output: the input loop rang at about 8 MHz and the held error reached 4.58% at ff, 27 C, until the routing kept aggressors off that node. |
+| R21 | At ss, 125 C the cell missed held error for a cause not known then. | covered on the extracted pair | The si_pair datasheet, section 7, explains it: the probe's input loop had little phase margin with the regulating loop at its crossover, and this pair's regulating loop crosses at four times the input loop's crossover on the schematic. ss, 125 C gives 0.394% on the schematic and 0.640% extracted. On an earlier version of the layout the same cause came back at every point through 1.65 fF from D onto the regulating amplifier's first-stage output: the input loop rang at about 8 MHz and the held error reached 4.58% at ff, 27 C, until the routing kept aggressors off that node. |
 | R26 | The built pair and bias cell overran the budget. | for the bias cell: track met, hold not met | Steering took the sections out of steady tracking, and two of them now run in the first track after power-down only. The extracted cell draws 7.1 uA to 9.5 uA with IREF in that track and 4.1 uA to 4.5 uA in a steady track (row readout_bias_current_track, the larger of the two, met), and 4.11 uA to 4.56 uA in hold (row readout_bias_current_hold, listed with three recorded attempts in the cim_bias datasheet, section 12). The pair's share is the pair's own re-sizing. |
 | R27 | Steering removes the VBN kick only with a dump line held at the bitline's level. | covered by a bench-side copy; the dump level not met at 3 of 9 points | The bitcell's dump path is two switches of the bitline path's sizes, and the bias cell holds DUMP with an NMOS follower from VDDC inside an amplifier loop referenced to VBL. tests/cim_bias_diode.test ties DUMP to VDDC in a bench-side copy with a plain diode on VBN: the steps to codes 8 and 12 read 0.082% and 0.104% at tt, 27 C on the schematic, against 0.018% and 0.006% with the regulator, and the test requires over 0.1% and at least twice the regulated figure. The size step predicts the gap of a unit's drain between its two states (-4.77 mV at tt, 27 C, code 0) and the bench measures -4.06 mV (ratio 0.85). The row readout_dump_level holds DUMP within 10 mV of VBL in the settled windows of codes 0, 16, 8 and 12: 1.6 mV to 11.1 mV on the extracted cell, over 10 mV at the three ss points (listed). |
 | R28 | Steering broke the definition of the bitline current. | covered | The pins VDDC and VSSC make the bitline current I(VSSC) - I(VDDC) in both bias benches. tests/cim_bias.test runs the bench's lines on planted currents: a dump line that carries 8 uA leaves I_BL as planted, a leak of 0.4 uA from DUMP into BL shows as a full scale 2.5% low, which fails, and a deck with no VDDC source fails. The full-scale bench's lines are tested the same way with the standing sink fed from VDDC. |
@@ -38,6 +38,7 @@ The review of the read-out, the feasibility probes and the review of the built p
 | R25 | The IREF pin leaves the chip's bias source no room. | measured; not met | The row readout_iref_headroom holds VDD less the pin's level in track to 0.3 V at the nine points: 0.041 V to 0.309 V on the extracted cell, and less at 1.14 V (cim_bias datasheet, section 11). The pin is still the replica loop's node; the row is listed with its analysis and three recorded attempts. |
 | R30 | The wake row could pass without a correct wake, and could not see the dump line. | covered for the bias cell | The bias bench writes the weights in power-down, wakes at codes 16, 8 and 0, and prints I_BL in each wake's settled window: 16.1 uA, 7.99 uA and 0 uA at tt, 27 C on the extracted cell, so the writes in power-down took. Cells 1, 3, 5 and 7, written 0 for the pattern step, are written 1 again in power-down before the wake at code 8. tests/cim_bias.test checks the wake figure over the three wakes in both orders. H_ref comes with the read-out's wake bench. |
 | R31 | IREF's own wake was left out. | covered in the benches | In power-down the IREF pin is held at PRR, 0.8 V, against 0.89 V to 1.16 V in operation. Both bias benches raise IREF's source in 10 ns into 0.3 pF outside the block at every wake. |
+| J1 | Joined by their pins, the built bias cell and pair miss held error, offset, INL and active current. | not met; listed in signoff/pending | The pair's phase steps move NB and NC, and NC moves VREF's sink and so VREF. |
 
 ## 3. Cases of the second review
 

@@ -84,7 +84,7 @@ The size step writes build/sizes/si_pair.report. For every code 0 to 16 at the n
 | Memory overdrive | 0.045 V at J to 0.309 V at full scale |
 | Least saturation margin | 5 mV, the input amplifier's tail at ss, -40 C, 1.14 V in tracking; 4 mV, J's unit device at ff, -40 C in hold |
 
-The loops are opened for AC at the input pair and at the follower, each closed for DC by an inductor, in tracking at codes 0 and 16. The input loop crosses at 2.4 MHz to 5.7 MHz with 52 to 66 degrees of phase margin, and the regulating loop at 9.8 MHz to 48 MHz with 58 to 94 degrees, so the regulating loop stays above the input loop's crossover at every point (design review R21).
+The loops are opened for AC at the input pair and at the follower, each closed for DC by an inductor, in tracking at codes 0 and 16. The input loop crosses at 2.4 MHz to 5.7 MHz with 52 to 66 degrees of phase margin, and the regulating loop at 9.8 MHz to 48 MHz with 58 to 94 degrees, so the regulating loop stays above the input loop's crossover at every point (design review R21). These are the schematic's figures. Extraction lowers the regulating loop's margin well under 58 degrees.
 
 The predictions of the report are given in the table below, as extremes over the nine points and the two crossings. The output resistance is rds1 (gm2 rds2) A: A is the second stage alone in the thesis's gm4 rds4 form, or the whole A_reg of follower and two stages.
 
@@ -104,7 +104,7 @@ The predictions of the report are given in the table below, as extremes over the
 
 The output resistance at the bottom of the output range is J's, not the memory's. J's two devices need about 0.32 V of saturation voltage when hot, and the range ends at 0.4 V, so J's cascode runs with little margin there. This sets the error at unequal output levels (section 7).
 
-The pair meets the 30 uA limit alone, with 16 uA of held output, J of 4 uA in each cell and about 2.2 uA in each regulating amplifier. Besides the three bias units of 0.25 uA, it leaves 0.26 uA to 2.0 uA for the rest of the read-out in hold, which at the hot points is less than the plan's 1.5 uA to 2 uA for the VBN driver with IREF. The bias cell must therefore come in under its planned share, or J or the regulating amplifiers must be trimmed; the specification does not change.
+With the bench's bias diodes the pair draws under 30 uA alone, with 16 uA of held output, J of 4 uA in each cell and about 2.2 uA in each regulating amplifier. Besides the three bias units of 0.25 uA, it leaves 0.26 uA to 2.0 uA for the rest of the read-out in hold, which at the hot points is less than the plan's 1.5 uA to 2 uA for the VBN driver with IREF. The bias cell must therefore come in under its planned share, or J or the regulating amplifiers must be trimmed; the specification does not change.
 
 ## 6. Layout
 
@@ -153,7 +153,7 @@ The last three rows are runs of `signoff sim signoff/cim_column.toml pair --at t
 
 The bench benches/si_pair.spice drives the pair from ideal sources: the bitline current through an ammeter, the phases, the output levels and the bias currents into kit-device diodes. Each bitline carries 50 fF. The codes run 16, 0, 15, 1 and so on to 8, with code 16 sampled once more, and each hold reads H with the outputs at (0.4, 0.4), (0.8, 0.8), (0.8, 0.4) and (0.4, 0.8) V at 125, 250, 375 and 500 ns after the output closes. Two more samples of code 16 hold the outputs at (0.4, 0.4) and (0.4, 0.8) V for the droop, read from 100 ns to 500 ns, with the bitline side in its hold state. The figures are defined as those of the read-out: held error over 16 uA, offset and INL in the measured LSB of each output pair. Each cell's own error is its output against the bitline current, or against zero for the reference.
 
-The pair's rows hold these figures on the extracted pair at the nine points: pair_held_error at most 1%, pair_offset at most 0.25 LSB, pair_inl at most 0.5 LSB, and pair_droop at most half of 1% of 16 uA. The table below holds the figures of `signoff sim signoff/cim_column.toml pair --at temp=-40,27,125` on the extracted pair (RC), which met all four rows at all nine points.
+The pair's rows hold these figures on the extracted pair at the nine points: pair_held_error at most 1%, pair_offset at most 0.25 LSB, pair_inl at most 0.5 LSB, and pair_droop at most half of 1% of 16 uA. These figures hold with the bench's ideal VREF and bias diodes. On the bias cell's lines the held error is far over 1%. The table below holds the figures of `signoff sim signoff/cim_column.toml pair --at temp=-40,27,125` on the extracted pair (RC), which met all four rows at all nine points.
 
 | Point | Held error of H (%FS) | Memory cell (%FS) | Reference cell (%FS) | Offset (LSB) | INL (LSB) | Droop (%FS) |
 |---|---|---|---|---|---|---|
@@ -183,7 +183,7 @@ The table below holds the same bench on the schematic, `signoff sim signoff/cim_
 
 On the schematic the largest held error comes at unequal output levels, where J's output resistance (section 5) is not cancelled, and after the largest rising steps at 125 C. Extraction raises each cell's own error to 0.6% to 1.3% and the held error of H to 0.55% to 0.66%, with no code worse after a large step than after a small one. What remains is an offset between the two cells of about 0.3% of full scale at (0.4, 0.4) V, and a change of each cell's output with its level of 0.65% of full scale for 0.4 V at tt, 27 C, against 0.38% on the schematic. H does not cancel that change when the outputs differ, and the reading at (0.8, 0.4) V is the worst at every point. The offset is 0.05 LSB to 0.11 LSB against 0.03 LSB on the schematic, as the two cells' wiring is mirrored but not the same. The bench was not run at the 1.14 V and 1.26 V crossings or with mismatch.
 
-At ss, 125 C the design review's probe missed the held error (2.2% to 2.8%, design review R21) because its input loop had 19 degrees of phase margin at full scale with the regulating loop at its crossover. In this pair the regulating loop crosses at 9.8 MHz or more, four times the input loop's crossover (section 5), and ss, 125 C gives 0.394% on the schematic and 0.640% on the extracted pair, with no code sampled low. The same cause came back in extraction at every point, not at ss, 125 C alone. While D coupled onto the regulating amplifier's first-stage output, the input loop rang at about 8 MHz and the held error reached 4.58% at ff, 27 C (section 6).
+At ss, 125 C the design review's probe missed the held error (2.2% to 2.8%, design review R21) because its input loop had 19 degrees of phase margin at full scale with the regulating loop at its crossover. In this pair the regulating loop crosses at 9.8 MHz or more on the schematic, four times the input loop's crossover (section 5), and ss, 125 C gives 0.394% on the schematic and 0.640% on the extracted pair, with no code sampled low. The same cause came back in extraction at every point, not at ss, 125 C alone. While D coupled onto the regulating amplifier's first-stage output, the input loop rang at about 8 MHz and the held error reached 4.58% at ff, 27 C (section 6).
 
 A run of the bench on the schematic takes about 20 s on one core, with the transient's largest step at 2 ns. The same deck with 0.2 ns agreed within 0.005% of full scale and took 82 s. On the extracted pair a run takes about 2 core-minutes with ngspice's KLU solver, and the nine points took 3 min 46 s on 8 cores and 17.8 core-minutes. With the default sparse solver one run at tt, 27 C took about 20 minutes on an earlier version of the netlist.
 
@@ -194,11 +194,11 @@ The design review's feasibility probes measured the planned read-out at schemati
 | Figure | Probe | This study | Cause |
 |---|---|---|---|
 | Tracking time | 600 ns plus 150 ns fine (R16), later 270 ns plus 30 ns | 270 ns with a 60 ns diode phase, plus 30 ns fine | the diode phase removes the input amplifier's slewing, which bound the probes |
-| Held error, worst | 0.85% to 0.93% (ff, 125 C) | schematic 0.40% (tt, 125 C), 0.38% at ff, 125 C; extracted 0.66% (tt and ff, -40 C), 0.62% at ff, 125 C | the regulating loop with its nulling pair keeps 58 degrees or more at 9.8 MHz or more, the input amplifier is clamped off in hold, and C1 makes the attenuator divide; extraction adds an offset between the cells and a larger change of each cell's output with its level |
+| Held error, worst | 0.85% to 0.93% (ff, 125 C) | schematic 0.40% (tt, 125 C), 0.38% at ff, 125 C; extracted 0.66% (tt and ff, -40 C), 0.62% at ff, 125 C | the regulating loop with its nulling pair keeps 58 degrees or more at 9.8 MHz or more on the schematic, the input amplifier is clamped off in hold, and C1 makes the attenuator divide; extraction adds an offset between the cells and a larger change of each cell's output with its level |
 | Droop at ff, 125 C | 0.45% to 0.53% (R15, R19) | schematic 0.34%, extracted 0.37% | a 20 um memory at a lower gate-source voltage at full scale, and no voltage across S2 in hold |
 | Output resistance | 14 MOhm to 24 MOhm at 0.8 V, 6 MOhm to 12 MOhm at 0.4 V, J limiting | 10 MOhm to 14 MOhm at 0.8 V, 7.8 MOhm to 8.4 MOhm at 0.4 V, J limiting | the same limit; this cell's memory alone reaches 30 MOhm to 800 MOhm |
 | Pair current in hold | 28.47 uA with J of 4.0 uA | 27.96 uA to 29.74 uA with J of 4 uA | the same branches; the hot points draw more in the regulating amplifiers' mirrors |
-| Held error at ss, 125 C | 2.2% to 2.8% until the second stage was sped up (R21) | schematic 0.39%, extracted 0.64% | the regulating loop crosses at 9.8 MHz with 80 degrees there at full scale, four times the input loop's 2.4 MHz; on the extracted pair only while no aggressor couples onto its first-stage output (section 7) |
+| Held error at ss, 125 C | 2.2% to 2.8% until the second stage was sped up (R21) | schematic 0.39%, extracted 0.64% | the regulating loop crosses at 9.8 MHz with 80 degrees there at full scale on the schematic, four times the input loop's 2.4 MHz; on the extracted pair only while no aggressor couples onto its first-stage output (section 7) |
 
 ## 9. Faults
 
