@@ -3,11 +3,11 @@
 vvdd VDD 0 {vdd}
 vvddb VDDB 0 {vdd}
 vvssc VSSC 0 0
-vwl WL 0 pwl(0 0 10n 0 30n {vdd} 60n {vdd} 80n 0)
-vwlz WLZ 0 pwl(0 0 10n 0 30n {vdd} 60n {vdd} 80n 0 8900.0n 0 8920.0n {vdd} 8950.0n {vdd} 8970.0n 0 11100.0n 0 11120.0n {vdd} 11150.0n
-+ {vdd} 11170.0n 0)
-vwbl WBL 0 pwl(0 {vdd} 8880.0n {vdd} 8881.0n 0 8990.0n 0 8991.0n {vdd})
-vwblb WBLB 0 pwl(0 0 8880.0n 0 8881.0n {vdd} 8990.0n {vdd} 8991.0n 0)
+vwl WL 0 pwl(0 {vdd} 60n {vdd} 80n 0)
+vwlz WLZ 0 pwl(0 {vdd} 60n {vdd} 80n 0 8900.0n 0 8920.0n {vdd} 8950.0n {vdd} 8970.0n 0 11100.0n 0 11120.0n {vdd} 11150.0n {vdd} 11170.0n
++ 0)
+vwbl WBL 0 pwl(0 0 10.0n 0 11.0n {vdd} 8880.0n {vdd} 8881.0n 0 8990.0n 0 8991.0n {vdd})
+vwblb WBLB 0 pwl(0 {vdd} 10.0n {vdd} 11.0n 0 8880.0n 0 8881.0n {vdd} 8990.0n {vdd} 8991.0n 0)
 vvddc VDDC 0 {vdd}
 vpd PD 0 pwl(0 {vdd} 200.0n {vdd} 201.0n 0 10900.0n 0 10901.0n {vdd} 15900.0n {vdd} 15901.0n 0 22600.0n 0 22601.0n {vdd} 27600.0n {vdd}
 + 27601.0n 0)

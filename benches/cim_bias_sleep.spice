@@ -3,11 +3,11 @@
 vvdd VDD 0 {vdd}
 vvddb VDDB 0 {vdd}
 vvssc VSSC 0 0
-vwl WL 0 pwl(0 0 10n 0 30n {vdd} 60n {vdd} 80n 0)
-vwlz WLZ 0 pwl(0 0 10n 0 30n {vdd} 60n {vdd} 80n 0 1009200.0n 0 1009220.0n {vdd} 1009250.0n {vdd} 1009270.0n 0 1011400.0n 0 1011420.0n
-+ {vdd} 1011450.0n {vdd} 1011470.0n 0)
-vwbl WBL 0 pwl(0 {vdd} 1009180.0n {vdd} 1009181.0n 0 1009290.0n 0 1009291.0n {vdd})
-vwblb WBLB 0 pwl(0 0 1009180.0n 0 1009181.0n {vdd} 1009290.0n {vdd} 1009291.0n 0)
+vwl WL 0 pwl(0 {vdd} 60n {vdd} 80n 0)
+vwlz WLZ 0 pwl(0 {vdd} 60n {vdd} 80n 0 1009200.0n 0 1009220.0n {vdd} 1009250.0n {vdd} 1009270.0n 0 1011400.0n 0 1011420.0n {vdd} 1011450.0n
++ {vdd} 1011470.0n 0)
+vwbl WBL 0 pwl(0 0 10.0n 0 11.0n {vdd} 1009180.0n {vdd} 1009181.0n 0 1009290.0n 0 1009291.0n {vdd})
+vwblb WBLB 0 pwl(0 {vdd} 10.0n {vdd} 11.0n 0 1009180.0n 0 1009181.0n {vdd} 1009290.0n {vdd} 1009291.0n 0)
 vvddc VDDC 0 {vdd}
 vpd PD 0 pwl(0 0 500.0n 0 501.0n {vdd} 1000500.0n {vdd} 1000501.0n 0 1011200.0n 0 1011201.0n {vdd} 1016200.0n {vdd} 1016201.0n 0 1022900.0n
 + 0 1022901.0n {vdd} 1027900.0n {vdd} 1027901.0n 0)

@@ -670,18 +670,20 @@ proc cim_bias::bench_instances {design schedule} {
         $first 0 $pd1 {vdd} $second 0 $pd2 {vdd} $third 0]
     set current [list {*}[expr {$sleep > 0 ? [list 0 $iref 500 0] : [list 0 0]}] \
         $first $iref $pd1 0 $second $iref $pd2 0 $third $iref]
-    # The writes take 20 ns edges: sixteen latches flipping within 1 ns or
-    # 5 ns stopped some mismatch samples for a time step too small.
+    # The operating point holds WL high and writes every latch 0, and WBL
+    # writes 1 at 10 ns. With WL low there, all sixteen latches sit at their
+    # metastable point and leave it together on the first write, which
+    # stopped about one run in fifty for a time step too small.
     set sources [list \
         vvdd     VDD    0 "{vdd}" \
         vvddb    VDDB   0 "{vdd}" \
         vvssc    VSSC   0 0 \
-        vwl      WL     0 "pwl(0 0 10n 0 30n {vdd} 60n {vdd} 80n 0)" \
-        vwlz     WLZ    0 [format "pwl(0 0 10n 0 30n {vdd} 60n {vdd} 80n 0 %.1fn 0 %.1fn {vdd} %.1fn {vdd} %.1fn 0 %.1fn 0 %.1fn {vdd} %.1fn {vdd} %.1fn 0)" \
+        vwl      WL     0 "pwl(0 {vdd} 60n {vdd} 80n 0)" \
+        vwlz     WLZ    0 [format "pwl(0 {vdd} 60n {vdd} 80n 0 %.1fn 0 %.1fn {vdd} %.1fn {vdd} %.1fn 0 %.1fn 0 %.1fn {vdd} %.1fn {vdd} %.1fn 0)" \
             $write [expr {$write + 20}] [expr {$write + 50}] [expr {$write + 70}] \
             $rewrite [expr {$rewrite + 20}] [expr {$rewrite + 50}] [expr {$rewrite + 70}]] \
-        vwbl     WBL    0 [pwl [list 0 {vdd} [expr {$write - 20}] 0 [expr {$write + 90}] {vdd}]] \
-        vwblb    WBLB   0 [pwl [list 0 0 [expr {$write - 20}] {vdd} [expr {$write + 90}] 0]] \
+        vwbl     WBL    0 [pwl [list 0 0 10 {vdd} [expr {$write - 20}] 0 [expr {$write + 90}] {vdd}]] \
+        vwblb    WBLB   0 [pwl [list 0 {vdd} 10 0 [expr {$write - 20}] {vdd} [expr {$write + 90}] 0]] \
         vvddc    VDDC   0 "{vdd}" \
         vpd      PD     0 [pwl $power] \
         vsample  SAMPLE 0 [pwl $sample] \
@@ -955,12 +957,8 @@ proc cim_bias::full_scale_bench {sizes design} {
 
     set codes [dict get $design codes]
     set iref [dict get $design lsb]
-    # The default solver, as KLU failed to step some mismatch samples over the write. Which sample
-    # stops over the write in power-down, for a time step too small at the IREF source's node,
-    # changes with the extraction's net order: one of forty did with steps of 5 ns and a gmin of
-    # 1e-11 in two runs. Steps of 2 ns with a gmin of 1e-10 ran both, with the same figures.
-    set measures [list ".param vdd=[dict get $design vdd]" ".option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10" \
-        ".control" [format "tran 0.1n %.1fn 0 2n" $end] \
+    set measures [list ".param vdd=[dict get $design vdd]" ".option method=gear reltol=1e-4 klu rshunt=1e12" \
+        ".control" [format "tran 0.1n %.1fn 0 5n" $end] \
         "let ibl = i(vvssc) + i(vvddc)" \
         [format "meas tran ibl_f avg ibl from=%.1fn to=%.1fn" [expr {$end - 300}] $end] \
         "let full_scale_pct = abs(ibl_f / $codes - $iref) / $iref * 100" \

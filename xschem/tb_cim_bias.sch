@@ -14,16 +14,16 @@ C {lab_pin.sym} 280 30 0 0 {name=l4 lab=0}
 C {devices/vsource.sym} 560 0 0 0 {name=vvssc value=0}
 C {lab_pin.sym} 560 -30 0 0 {name=l5 lab=VSSC}
 C {lab_pin.sym} 560 30 0 0 {name=l6 lab=0}
-C {devices/vsource.sym} 840 0 0 0 {name=vwl value="pwl(0 0 10n 0 30n \{vdd\} 60n \{vdd\} 80n 0)"}
+C {devices/vsource.sym} 840 0 0 0 {name=vwl value="pwl(0 \{vdd\} 60n \{vdd\} 80n 0)"}
 C {lab_pin.sym} 840 -30 0 0 {name=l7 lab=WL}
 C {lab_pin.sym} 840 30 0 0 {name=l8 lab=0}
-C {devices/vsource.sym} 0 200 0 0 {name=vwlz value="pwl(0 0 10n 0 30n \{vdd\} 60n \{vdd\} 80n 0 8900.0n 0 8920.0n \{vdd\} 8950.0n \{vdd\} 8970.0n 0 11100.0n 0 11120.0n \{vdd\} 11150.0n \{vdd\} 11170.0n 0)"}
+C {devices/vsource.sym} 0 200 0 0 {name=vwlz value="pwl(0 \{vdd\} 60n \{vdd\} 80n 0 8900.0n 0 8920.0n \{vdd\} 8950.0n \{vdd\} 8970.0n 0 11100.0n 0 11120.0n \{vdd\} 11150.0n \{vdd\} 11170.0n 0)"}
 C {lab_pin.sym} 0 170 0 0 {name=l9 lab=WLZ}
 C {lab_pin.sym} 0 230 0 0 {name=l10 lab=0}
-C {devices/vsource.sym} 280 200 0 0 {name=vwbl value="pwl(0 \{vdd\} 8880.0n \{vdd\} 8881.0n 0 8990.0n 0 8991.0n \{vdd\})"}
+C {devices/vsource.sym} 280 200 0 0 {name=vwbl value="pwl(0 0 10.0n 0 11.0n \{vdd\} 8880.0n \{vdd\} 8881.0n 0 8990.0n 0 8991.0n \{vdd\})"}
 C {lab_pin.sym} 280 170 0 0 {name=l11 lab=WBL}
 C {lab_pin.sym} 280 230 0 0 {name=l12 lab=0}
-C {devices/vsource.sym} 560 200 0 0 {name=vwblb value="pwl(0 0 8880.0n 0 8881.0n \{vdd\} 8990.0n \{vdd\} 8991.0n 0)"}
+C {devices/vsource.sym} 560 200 0 0 {name=vwblb value="pwl(0 \{vdd\} 10.0n \{vdd\} 11.0n 0 8880.0n 0 8881.0n \{vdd\} 8990.0n \{vdd\} 8991.0n 0)"}
 C {lab_pin.sym} 560 170 0 0 {name=l13 lab=WBLB}
 C {lab_pin.sym} 560 230 0 0 {name=l14 lab=0}
 C {devices/vsource.sym} 840 200 0 0 {name=vvddc value=\{vdd\}}

@@ -131,7 +131,7 @@ The cell passes signoff's drc, lvs (121 devices of the schematic, 16 ports) and 
 
 The bench benches/cim_bias.spice holds the cell with the stack of 16 steering bitcells, BL held at the cell's VBL by an ideal source, the column supply VDDC from a source of its own, and kit devices that stand in for the pair's bias devices: J of two cells under its cascode (32 units on NB and NC), the regulating amplifiers' followers, tails and second-stage sinks (16 units on NB), the input amplifiers' tails behind their enables (8 units on PB) and the gates on VREF and VBL. IREF comes from its own source, which sleeps with PD and rises to 1 uA in 10 ns into 0.3 pF outside the block. The bitline current is I(VSSC) - I(VDDC).
 
-The bench starts with PD high at time 0, so that its operating point is the state after an infinitely long sleep, and writes every weight to 1 in that power-down. It then wakes three times, at codes 16, 8 and 0, the later two after 5 us of power-down, so that the dump line wakes empty, half full and full. Each wake tracks for 300 ns and holds. A long track of the same code starts 4 us after each wake and lasts 2.5 us; its window from 5 us after the wake gives the wake bands their settled values, and its last 240 ns their drift. After the first wake the steps of the row follow: from code 0, with the inputs released in the hold, to code 16, which is the first wake's long track, from 16 to 8, and from 8 to 12 after cells 1, 3, 5 and 7 were written 0 in the hold before it. Those four cells are written 1 again in the next power-down. The run lasts 34.2 us and steps by at most 5 ns; steps of 2 ns changed no figure by more than 0.002% or 2 ns at tt, 27 C and ff, 125 C on the extracted cell, at twice the time. The figures are defined below.
+The bench starts with PD high at time 0, so that its operating point is the state after an infinitely long sleep. In that power-down the operating point holds WL high with every weight written 0, and WBL writes every weight to 1 at 10 ns. With WL low there, the sixteen latches would sit at their metastable point and leave it together on the first write, which stopped some runs for a time step too small. The bench then wakes three times, at codes 16, 8 and 0, the later two after 5 us of power-down, so that the dump line wakes empty, half full and full. Each wake tracks for 300 ns and holds. A long track of the same code starts 4 us after each wake and lasts 2.5 us; its window from 5 us after the wake gives the wake bands their settled values, and its last 240 ns their drift. After the first wake the steps of the row follow: from code 0, with the inputs released in the hold, to code 16, which is the first wake's long track, from 16 to 8, and from 8 to 12 after cells 1, 3, 5 and 7 were written 0 in the hold before it. Those four cells are written 1 again in the next power-down. The run lasts 34.2 us and steps by at most 5 ns; steps of 2 ns changed no figure by more than 0.002% or 2 ns at tt, 27 C and ff, 125 C on the extracted cell, at twice the time. The figures are defined below.
 
 | Figure | Definition |
 |---|---|
@@ -140,17 +140,18 @@ The bench starts with PD high at time 0, so that its operating point is the stat
 | gap_code0_mv, gap_code16_mv | the mean of V(DUMP) - V(VBL) over the code 0 and code 16 windows, with its sign |
 | wake_ns | the largest over the three wakes of the last time after PD falls that I_BL is more than 0.1% of full scale from its settled value, that J, the followers' sinks or the tails are more than 0.5% from theirs in ratio (both up to the end of the first track), or that VREF is more than 0.3 mV from its settled value (up to the first read, 500 ns after the track); a band still out at its window's end gives the window's end, 300 ns or 800 ns |
 | drift_pct | the largest change of a band's value from its settled window to the last 240 ns of its long track, over the three wakes: I_BL in percent of 16 uA, the others in percent of their settled values; drift_bitline_pct to drift_vref_pct give each band's |
+| full_scale_pct | \|I_BL/16 - IREF\| / IREF over the last 240 ns of the first wake's long track, at code 16. The row full_scale takes the full-scale bench's figure of the same name |
 | wake16_ua, wake8_ua, wake0_ua | I_BL in each wake's settled window, 16 uA, 8 uA and 0 uA when the writes in power-down took |
 | track_ua | the larger of the cell's supply current with IREF averaged over a wake's first track (track_wake_ua, the largest of the three wakes) and over the last 240 ns of a steady track (track_steady_ua) |
 | hold_ua | the cell's supply current with IREF averaged over two holds, the larger |
 | pd_na | the cell's current from VDD with IREF off, the larger of the operating point at time 0 (pd_sleep_na) and the last 400 ns of 5 us of power-down entered from operation, twice (pd_entered_na). The dump follower's leakage from VDDC is not counted |
 | iref_headroom_v | VDD less the IREF pin's level, the least over the settled windows of codes 16, 8 and 0 |
 
-The bench benches/cim_bias_fs.spice starts in power-down, writes the weights there, wakes the cell at 200 ns with SAMPLE and all inputs high and IREF rising as in the bias bench, and prints full_scale_pct = \|I_BL(16)/16 - IREF\| / IREF after 2.8 us, with I_BL = I(VSSC) - I(VDDC). It wakes once, at code 16, as the forty mismatch samples run on it; the wakes at codes 8 and 0 run in the bias bench. It steps by at most 2 ns with a gmin of 1e-10. The 10 fF on IREF's own source is gone, as the pin's 0.3 pF now sits there. Which mismatch sample stops over the write in power-down, for a time step too small at that source's node, changes with the extraction's net order: with steps of 5 ns one sample of forty stopped with the default gmin (sample 8) and, in a later CI run, with a gmin of 1e-11 (sample 3). Both decks ran with steps of 2 ns or a gmin of 1e-10, with the same figure to six digits, and the bench takes both settings. With 5 ns and 1e-11 the forty samples and nine points took 27 core-minutes, against about 50 with 2 ns.
+The bench benches/cim_bias_fs.spice starts in power-down, writes the weights there, wakes the cell at 200 ns with SAMPLE and all inputs high and IREF rising as in the bias bench, and prints full_scale_pct = \|I_BL(16)/16 - IREF\| / IREF after 2.8 us, with I_BL = I(VSSC) - I(VDDC). It wakes once, at code 16, as the forty mismatch samples run on it; the wakes at codes 8 and 0 run in the bias bench. It writes the weights and steps as the bias bench does.
 
 The table below holds the figures of `signoff run signoff/cim_column.toml -v` on the extracted cell (RC) with the extracted stack (C), at the nine points, on commit 1fc3394 (9 min 11 s and 58 core-min for the whole sign-off on 8 cores).
 
-| Point | full_scale (%) | Step 0 to 16 (%FS) | Step 16 to 8 (%FS) | Step 8 to 12 (%FS) | dump_mv | drift (%) | Hold (uA) | First track (uA) | Steady track (uA) | VBL (V) |
+| Point | full_scale_pct of the bias bench (%) | Step 0 to 16 (%FS) | Step 16 to 8 (%FS) | Step 8 to 12 (%FS) | dump_mv | drift (%) | Hold (uA) | First track (uA) | Steady track (uA) | VBL (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt, -40 C | 0.080 | 0.168 | 0.113 | 0.039 | 5.2 | 0.063 | 4.14 | 7.11 | 4.11 | 0.496 |
 | tt, 27 C | 0.053 | 0.125 | 0.091 | 0.041 | 5.3 | 0.122 | 4.16 | 7.34 | 4.12 | 0.501 |

@@ -91,3 +91,5 @@ The times below were taken on the 8-core machine of this project on one run each
 | `signoff run signoff/cim_column.toml -v`, whole, with the bias cell's power-down state | 9 min 11 s | 58.1 core-min |
 | the bias bench with 1 ms of power-down, ff, 125 C, extracted, `signoff sim signoff/cim_column.toml biassleep --corner ff --at temp=125` | 7 min 4 s | 6.1 core-min |
 | `tclsh tests/all.tcl -file cim_bias_powerdown.test`, eighteen operating points | 14 s | 0.9 core-min |
+| the bias bench at nine points on the extracted cell and stack, `signoff sim signoff/cim_column.toml bias --at temp=-40,27,125 -j 8`, with the weights written 0 in the operating point | 3 min 12 s | 14.3 core-min |
+| the full-scale bench at nine points and 40 mismatch samples on the extracted cell, `signoff sim signoff/cim_column.toml biasfs --samples 40 -j 8`, KLU solver and steps of at most 5 ns, with the weights written 0 in the operating point | 1 min 32 s | 10.7 core-min |
