@@ -78,6 +78,11 @@ LVS_TEST   := build/lvs-kit-test
 LVS_CASE   := $(firstword $(CELLS))
 LVS_WIDTH  := tests/cases/lvs_kit/width.sed
 
+# Nets of a cell whose labelled pieces the level above joins in metal, which
+# the kit's deck takes as one net: the bitcell's two VSS rails, which meet in
+# the cell only through the substrate.
+LVS_JOINED_cim_bitcell := VSS
+
 export PYTHON_EXE ?= python3
 export LVS_MODE   ?= deep
 export LVS_DECK   ?= $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
@@ -88,9 +93,8 @@ lvs-kit: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlists/%.spice) \
          $(PAIRS:%=build/gds/%.gds) $(PAIRS:%=build/netlists/%.spice) \
          $(BIAS:%=build/gds/%.gds) $(BIAS:%=build/netlists/%.spice)
 	@status=0; \
-	for cell in $(CELLS) $(PAIRS) $(BIAS); do \
-	    $(LVS_KIT) build/gds/$$cell.gds build/netlists/$$cell.spice $(LVS_RUNS)/$$cell || status=1; \
-	done; \
+	$(foreach cell,$(CELLS) $(PAIRS) $(BIAS),\
+	    $(LVS_KIT) build/gds/$(cell).gds build/netlists/$(cell).spice $(LVS_RUNS)/$(cell) $(LVS_JOINED_$(cell)) || status=1;) \
 	exit $$status
 
 # The widened copy must end in the deck's mismatch line, not in a crash.
@@ -102,8 +106,8 @@ test-lvs-kit: build/gds/$(LVS_CASE).gds build/netlists/$(LVS_CASE).spice
 	if cmp -s build/netlists/$(LVS_CASE).spice $(LVS_TEST)/$(LVS_CASE).spice; then \
 	    echo "test-lvs-kit: $(LVS_WIDTH) changed no width of $(LVS_CASE)" >&2; status=1; \
 	fi; \
-	$(LVS_KIT) build/gds/$(LVS_CASE).gds build/netlists/$(LVS_CASE).spice $(LVS_TEST)/clean || status=1; \
-	$(LVS_KIT) build/gds/$(LVS_CASE).gds $(LVS_TEST)/$(LVS_CASE).spice $(LVS_TEST)/width; \
+	$(LVS_KIT) build/gds/$(LVS_CASE).gds build/netlists/$(LVS_CASE).spice $(LVS_TEST)/clean $(LVS_JOINED_$(LVS_CASE)) || status=1; \
+	$(LVS_KIT) build/gds/$(LVS_CASE).gds $(LVS_TEST)/$(LVS_CASE).spice $(LVS_TEST)/width $(LVS_JOINED_$(LVS_CASE)); \
 	if [ $$? -ne 1 ]; then \
 	    echo "test-lvs-kit: the widened $(LVS_CASE) gave no mismatch" >&2; status=1; \
 	fi; \

@@ -571,6 +571,7 @@ XMU1 net4 VBN net2 net8 sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMU2 net2 VBN VSSC net8 sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XRNT VDD net9 ntap1 R=196 w=1e-06 l=1e-06
 XRPT VSS net8 ptap1 R=262.8 w=7.8e-07 l=7.8e-07
+XRPU VSS net8 ptap1 R=262.8 w=7.8e-07 l=7.8e-07
 .ends
 
 .end

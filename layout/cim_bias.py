@@ -70,7 +70,7 @@ SENSITIVE = ("MC.d CH.top CVC.top MDF.g", "VBN NB NC PB VREF DUMP")
 
 # ---------------------------------------------------------------- drawing
 FINGER_MAX = 1.00           # widest finger; wider units are split
-MIM_GAP    = 1.50           # keeps the bottom plates Mn.b and the top plates TM1.b apart
+MIM_GAP    = 1.50           # keeps the top plates TM1.b apart; the bottom plates are joined
 SUPPLIES   = ("VDD", "VSS")
 
 # ---------------------------------------------------------------- inputs
@@ -540,8 +540,15 @@ router.supply_straps(vdd_top, outer)
 
 for capacitor in capacitors:
     info, left, middle = capacitor["info"], capacitor["left"], capacitor["middle"]
-    _, capacitor["island_y"] = pen.capacitor(info, left, middle, mim_top)
+    capacitor["bottom"], capacitor["island_y"] = pen.capacitor(info, left, middle, mim_top)
     pen.plate_to_ring(left, info["w"], mim_top, outer[3], 0.2)
+
+# The bottom plates, all on VSS and each wider than 10 um, would stand 0.3 um
+# apart, under the 0.6 um that Mn.f asks beside so wide a line: Metal5 fills
+# the gap between each two, down to the higher plate's bottom.
+for first, second in zip(capacitors, capacitors[1:]):
+    pen.rect("Metal5", first["left"] + first["info"]["w"] + 0.6, max(first["bottom"], second["bottom"]) - 0.6,
+             second["left"] - 0.6, outer[3] + 0.2)
 
 # ---------------------------------------------------------------- trunks and outline
 router.draw_trunks(lambda capacitor: capacitor["island_y"])

@@ -164,6 +164,9 @@ units = []
 for _ in range(segments):
     units.append(put(unit, (units[-1] if units else mi).bbox("Activ").right + rules["Act_b"]))
 mu = units[-1]
+# A second substrate tap ends the row: the first one, by the latch, alone
+# would leave the unit devices' far end over 20 um from a tie (LU.b).
+far_tap = put(substrate_tap, mu.bbox("Activ").right + n_to_ptap)
 
 # ---------------------------------------------------------------- nets of the strips
 nets = [(mpl, ("VDD", "Q"), False), (mpr, ("QB", "VDD"), False), (mpi, ("VDD", "INB"), False),
@@ -177,6 +180,7 @@ for device, names, rotated in nets:
     for item, net in zip(strips(device, rotated), names):
         canvas.note(item, net)
 canvas.note(tap.bbox("Metal1"), "VSS")
+canvas.note(far_tap.bbox("Metal1"), "VSS")
 
 
 # ==========================================================================
@@ -303,6 +307,7 @@ x_dump = strips(mwb)[1].center().x
 x_vssc = strips(mu)[1].center().x
 x_vbn  = units[0].bbox("GatPoly").center().x
 x_vss  = tap.bbox("Activ").center().x
+x_far  = far_tap.bbox("Activ").center().x
 x_vdd  = ntap_left + ntap_width / 2
 x_tie  = strips(mni)[1].center().x
 rail_via(wbl_strip, x_wbl, wbl_strip.center().y, "left", "WBL")
@@ -312,6 +317,7 @@ rail_via(strips(mwb)[1], x_dump, row_y, "both", "DUMP")
 rail_via(strips(mu)[1], x_vssc, row_y, "both", "VSSC")
 rail_via(strips(mpr)[1], strips(mpr)[1].center().x, row_y, "both", "VDD")
 canvas.via("Metal1", "Metal2", x_vss, row_y, net="VSS")
+canvas.via("Metal1", "Metal2", x_far, row_y, net="VSS")
 vbn = canvas.via("Metal1", "Metal2", x_vbn, pad_mu.bottom + via_metal.height() / 2, net="VBN")
 canvas.rect("Metal1", common.metal1_patch(unit_pads[0], vbn.bbox("Metal1"), rules["M1_d"], "both"), "VBN")
 
@@ -367,7 +373,7 @@ track([stub(input_joint, "N2"), strips(units[0])[0]], "N2", True)
 # ---------------------------------------------------------------- extent
 lines = [(row_y, "WL"), (y_input, "IN")]
 rails = [(x_vdd, "VDD"), (x_wbl, "WBL"), (x_vss, "VSS"), (x_wblb, "WBLB"),
-         (x_bl, "BL"), (x_dump, "DUMP"), (x_vbn, "VBN"), (x_vssc, "VSSC")]
+         (x_bl, "BL"), (x_dump, "DUMP"), (x_vbn, "VBN"), (x_vssc, "VSSC"), (x_far, "VSS")]
 top, bottom, right = -1e9, 1e9, 0.0
 for layer, rule in common.EDGE_RULES.items():
     extent = canvas.extent(layer)

@@ -49,7 +49,8 @@ outline = outline[0]
 pitch   = outline.height()
 
 # ---------------------------------------------------------------- pins of the cell
-# Each label of the cell names the pin box under it.
+# Each label of the cell names the pin box under it. VSS has two rails, one
+# from each substrate tap.
 pins = {}
 for layer in ("Metal2", "Metal3"):
     index = canvas.layout.find_layer(common.LAYERS[layer][0], common.TEXT_TYPE)
@@ -59,18 +60,20 @@ for layer in ("Metal2", "Metal3"):
         under = [item for item in boxes(layer, common.PIN_TYPE) if item.contains(point)]
         if len(under) != 1:
             fail(NAME, f"label {text.string} of {CELL} lies on {len(under)} pin boxes of {layer}")
-        pins[text.string] = (layer, under[0])
+        pins.setdefault(text.string, []).append((layer, under[0]))
 
 for name in RAILS + LINES:
     layer = "Metal2" if name in RAILS else "Metal3"
-    if name not in pins or pins[name][0] != layer:
+    if name not in pins or any(found != layer for found, _ in pins[name]):
         fail(NAME, f"{CELL} has no {layer} pin {name}")
+    if name in LINES and len(pins[name]) != 1:
+        fail(NAME, f"{CELL} has {len(pins[name])} pins {name}, where a line has one")
 
 # A rail joins the next cell only if it reaches both edges.
 for name in RAILS:
-    item = pins[name][1]
-    if item.bottom > outline.bottom + 1e-6 or item.top < outline.top - 1e-6:
-        fail(NAME, f"rail {name} of {CELL} does not run from the bottom to the top of its prBoundary")
+    for _, item in pins[name]:
+        if item.bottom > outline.bottom + 1e-6 or item.top < outline.top - 1e-6:
+            fail(NAME, f"rail {name} of {CELL} does not run from the bottom to the top of its prBoundary")
 
 # ---------------------------------------------------------------- cells
 for row in range(ROWS):
@@ -80,12 +83,12 @@ for row in range(ROWS):
 # ---------------------------------------------------------------- pins
 height = ROWS * pitch
 for name in RAILS:
-    layer, item = pins[name]
-    canvas.pin(layer, pya.DBox(item.left, outline.bottom, item.right, outline.bottom + height), name)
+    for layer, item in pins[name]:
+        canvas.pin(layer, pya.DBox(item.left, outline.bottom, item.right, outline.bottom + height), name)
 for row in range(ROWS):
     shift = pya.DVector(0, row * pitch)
     for name in LINES:
-        layer, item = pins[name]
+        layer, item = pins[name][0]
         canvas.pin(layer, item.moved(shift), f"{name}{row}")
 canvas.rect("prBoundary", pya.DBox(outline.left, outline.bottom, outline.right, outline.bottom + height))
 

@@ -27,7 +27,8 @@ namespace eval cells {
     # sits on the left, the steering stack in the middle with the bitline
     # path in the left column and the dump path in the two columns to its
     # right, each unit segment a row below MI, and the input's inverter on
-    # the right. Ports stand on the edges named.
+    # the right. The two substrate taps stand side by side under the latch.
+    # Ports stand on the edges named.
     variable bitcell_places {
         MPL {   0 -160 0 1}
         MNL {   0   40 0 1}
@@ -44,6 +45,7 @@ namespace eval cells {
         MNI {1080   40 0 0}
         RNT { 100 -260 2 0}
         RPT { 100  150 0 0}
+        RPU { 160  150 0 0}
     }
     variable bitcell_edges {
         BL   { 580 top}
@@ -160,7 +162,8 @@ proc cells::bitcell {sizes} {
         [instances MNI nmos $inverter_n INB IN  VSS  SUB] \
         [instances MU  nmos $unit      N2   VBN VSSC SUB] \
         [tap RNT ntap1 [device $sizes cim_bitcell ntap] VDD WELL] \
-        [tap RPT ptap1 [device $sizes cim_bitcell ptap] VSS SUB]]
+        [tap RPT ptap1 [device $sizes cim_bitcell ptap] VSS SUB] \
+        [tap RPU ptap1 [device $sizes cim_bitcell ptap] VSS SUB]]
     return [bitcell_sheet $devices]
 }
 

@@ -4,13 +4,21 @@
 # ==========================================================================
 set -u
 
-if [ $# -ne 3 ]; then
-    echo "usage: lvs_kit.sh LAYOUT SCHEMATIC RUN_FOLDER" >&2
+# JOINED names the nets, split by commas, whose labelled pieces the level
+# above joins in metal; the deck takes each as one net.
+if [ $# -lt 3 ] || [ $# -gt 4 ]; then
+    echo "usage: lvs_kit.sh LAYOUT SCHEMATIC RUN_FOLDER [JOINED]" >&2
     exit 2
 fi
 layout=$1
 schematic=$2
 folder=$3
+joined=${4:-}
+case $joined in
+    *[!A-Za-z0-9_,]*|,*|*,|*,,*)
+        echo "lvs-kit: joined nets '$joined' are not names split by commas" >&2
+        exit 2 ;;
+esac
 cell=$(basename "$layout" .gds)
 deck=${LVS_DECK:-$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py}
 mode=${LVS_MODE:-deep}
@@ -53,6 +61,7 @@ start=$(date +%s)
     --run_dir="$folder"                    \
     --topcell="$cell"                      \
     --run_mode="$mode"                     \
+    ${joined:+--implicit_nets="$joined"}   \
     --combine_devices > "$folder/deck.out" 2>&1
 status=$?
 seconds=$(( $(date +%s) - start ))
@@ -62,7 +71,7 @@ seconds=$(( $(date +%s) - start ))
 # A compared mismatch exits 1 and a run without a verdict exits 2.
 log=$folder/$cell.log
 if [ -f "$log" ] && grep -q 'Congratulations! Netlists match.' "$log"; then
-    echo "lvs-kit $cell: match, ${seconds} s"
+    echo "lvs-kit $cell: match${joined:+ with $joined joined above}, ${seconds} s"
     exit 0
 fi
 if [ -f "$log" ] && grep -q "Netlists don't match" "$log"; then

@@ -67,9 +67,9 @@ namespace eval ::cells::test {
 # ---------------------------------------------------------------- bitcell
 
 namespace eval ::cells::test {
-    test cells-2.1 {a unit source of 2 segments gives 15 devices and 2 taps} -body {
+    test cells-2.1 {a unit source of 2 segments gives 15 devices and 3 taps} -body {
         lmap instance [dict get [cells::bitcell [sizes 2]] instances] {dict get $instance name}
-    } -result {MPL MPR MNL MNR MAL MAR MW MI MWB MIB MA MPI MNI MU1 MU2 RNT RPT}
+    } -result {MPL MPR MNL MNR MAL MAR MW MI MWB MIB MA MPI MNI MU1 MU2 RNT RPT RPU}
 
     test cells-2.2 {the bitline path runs BL-N1-N2-MU_1-VSSC} -body {
         lmap index {6 7 13 14} {lindex [wiring [cells::bitcell [sizes 2]]] $index}

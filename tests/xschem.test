@@ -193,7 +193,7 @@ namespace eval ::xschem::test {
         list [expr {[canonical $netlist] eq [canonical $reference]}] \
             [expr {[subcktLine $netlist] eq [subcktLine $reference]}] \
             [llength [dict keys [devices $netlist]]]
-    } -result {1 1 17}
+    } -result {1 1 18}
 
     test xschem-2.2 {the schematic carries the banner text} -body {
         lsearch -inline -glob [lines [bitcell]] {T *}

@@ -32,6 +32,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 560 280 0 0 {name=MU1 w=0.75u l=8u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 380 0 0 {name=MU2 w=0.75u l=8u ng=1 m=1 model=sg13_lv_nmos}
 C {sg13g2_pr/ntap1.sym} 100 -260 2 0 {name=RNT w=1e-06 l=1e-06 model=ntap1}
 C {sg13g2_pr/ptap1.sym} 100 150 0 0 {name=RPT w=7.8e-07 l=7.8e-07 model=ptap1}
+C {sg13g2_pr/ptap1.sym} 160 150 0 0 {name=RPU w=7.8e-07 l=7.8e-07 model=ptap1}
 N 580 -420 580 50 {lab=BL}
 N 740 -20 900 -20 {lab=DUMP}
 N 740 -20 740 50 {lab=DUMP}
@@ -97,7 +98,8 @@ N 900 180 920 180 {lab=SUB}
 N 580 280 600 280 {lab=SUB}
 N -200 320 -40 320 {lab=SUB}
 N -40 320 100 320 {lab=SUB}
-N 100 320 240 320 {lab=SUB}
+N 100 320 160 320 {lab=SUB}
+N 160 320 240 320 {lab=SUB}
 N 240 320 400 320 {lab=SUB}
 N 400 320 600 320 {lab=SUB}
 N 600 320 760 320 {lab=SUB}
@@ -107,6 +109,7 @@ N 580 380 600 380 {lab=SUB}
 N -200 -60 -200 320 {lab=SUB}
 N -40 40 -40 320 {lab=SUB}
 N 100 180 100 320 {lab=SUB}
+N 160 180 160 320 {lab=SUB}
 N 240 40 240 320 {lab=SUB}
 N 400 -60 400 320 {lab=SUB}
 N 600 80 600 180 {lab=SUB}
@@ -134,6 +137,7 @@ N 220 -220 220 -190 {lab=VDD}
 N 820 -220 820 80 {lab=VDD}
 N 1100 -220 1100 -190 {lab=VDD}
 N 60 60 100 60 {lab=VSS}
+N 100 60 160 60 {lab=VSS}
 N -20 130 60 130 {lab=VSS}
 N 60 130 220 130 {lab=VSS}
 N 220 130 1100 130 {lab=VSS}
@@ -141,6 +145,7 @@ N -20 70 -20 130 {lab=VSS}
 N 60 60 60 130 {lab=VSS}
 N 60 130 60 560 {lab=VSS}
 N 100 60 100 120 {lab=VSS}
+N 160 60 160 120 {lab=VSS}
 N 220 70 220 130 {lab=VSS}
 N 1100 70 1100 130 {lab=VSS}
 N 580 410 580 560 {lab=VSSC}

@@ -19,4 +19,5 @@ XMU1 N2 VBN MU_1 SUB sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XMU2 MU_1 VBN VSSC SUB sg13_lv_nmos w=0.75u l=8u ng=1 m=1
 XRNT VDD WELL ntap1 R=196 w=1e-06 l=1e-06
 XRPT VSS SUB ptap1 R=262.8 w=7.8e-07 l=7.8e-07
+XRPU VSS SUB ptap1 R=262.8 w=7.8e-07 l=7.8e-07
 .ends

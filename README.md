@@ -53,7 +53,7 @@ Each step below is a Makefile target that reads only what the step before wrote.
 | benches | trumirrorsizer benches designs/cim_column.tcl | xschem/tb_CELL.sch, benches/CELL.spice |
 | svg | scripts/svg.tcl, through xschem in batch mode | build/svg/CELL.svg of every schematic |
 | layout | klayout -zz -r layout/CELL.py | build/gds/CELL.gds of the bitcell, the stack, the pair and the bias cell |
-| lvs-kit | the kit's run_lvs.py on each cell | build/lvs-kit/CELL/ |
+| lvs-kit | the kit's run_lvs.py on each cell, with the bitcell's two VSS rails named as one implicit net | build/lvs-kit/CELL/ |
 | signoff | signoff run signoff/cim_column.toml | build/signoff/ |
 
 The schematics and benches in xschem/ and benches/ are generated and committed, and each says which command wrote it. GDS, extracted netlists, waveforms and logs stay in build/.

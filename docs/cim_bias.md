@@ -123,7 +123,7 @@ Over the nine points the prediction runs from -7.68 mV (ss, 27 C, code 0) to 4.7
 
 ## 6. Layout
 
-layout/cim_bias.py draws the cell through the kit's SG13_dev PCells from build/netlists/cim_bias.spice and the sizes. It measures 89.58 um by 79.38 um; signoff's area figure is 7110.9 um2, against 7597 um2 before the power-down change, which took out the filter of VREF's sink and its capacitor. Eight rows of devices run under a band of three capacitors. The logic and the divider stand at the left of the two lowest rows, each divider device in an n-well of its own tied to its source, and the wake feeds' switches with their clamps stand in the second row. The PB mirrors fill the fourth row behind MXP and MHS. With those two at the row's right end, S, now MHS's gate, ran 56 um beside PB and coupled 3.5 fF to it in the extracted cell. The copy string ends the fifth row. The keeper's sink and the replica's two strings share one diffusion in the sixth row. The dump regulator's pair, follower, standing sink and clamps fill the seventh row under its mirror and supply switch in the top row, which keeps DG short. The IREF label sits on the loop node's trunk at the cell's bottom edge, and DUMP, VDDC and VSSC are labelled on Metal4 there too. The loop node, the held node, VC, DG, VBN, NB, NC, PB, VREF and DUMP are kept a free track from the logic nets, PD, PDB and the switched drains. The extracted netlist holds 511 fF of wiring.
+layout/cim_bias.py draws the cell through the kit's SG13_dev PCells from build/netlists/cim_bias.spice and the sizes. It measures 89.58 um by 79.38 um; signoff's area figure is 7110.9 um2, against 7597 um2 before the power-down change, which took out the filter of VREF's sink and its capacitor. Eight rows of devices run under a band of three capacitors. Their bottom plates, all on VSS, reach 0.6 um past each MIM and would stand 0.3 um apart, under the 0.6 um that the kit's rule M5.f asks beside a Metal5 line over 10 um wide; Metal5 fills the two gaps, so the plates are one piece of Metal5 tied up to the ring. The logic and the divider stand at the left of the two lowest rows, each divider device in an n-well of its own tied to its source, and the wake feeds' switches with their clamps stand in the second row. The PB mirrors fill the fourth row behind MXP and MHS. With those two at the row's right end, S, now MHS's gate, ran 56 um beside PB and coupled 3.5 fF to it in the extracted cell. The copy string ends the fifth row. The keeper's sink and the replica's two strings share one diffusion in the sixth row. The dump regulator's pair, follower, standing sink and clamps fill the seventh row under its mirror and supply switch in the top row, which keeps DG short. The IREF label sits on the loop node's trunk at the cell's bottom edge, and DUMP, VDDC and VSSC are labelled on Metal4 there too. The loop node, the held node, VC, DG, VBN, NB, NC, PB, VREF and DUMP are kept a free track from the logic nets, PD, PDB and the switched drains. The extracted netlist holds 511.5 fF of wiring (`signoff run signoff/cim_column.toml -v` on the change that joined the plates).
 
 The cell passes signoff's drc, lvs (121 devices of the schematic, 16 ports) and pex, and `make lvs-kit` matches it. The taps are drawn as plain tap diffusion, not the kit's ntap1 and ptap1 cells.
 
@@ -149,19 +149,19 @@ The bench starts with PD high at time 0, so that its operating point is the stat
 
 The bench benches/cim_bias_fs.spice starts in power-down, writes the weights there, wakes the cell at 200 ns with SAMPLE and all inputs high and IREF rising as in the bias bench, and prints full_scale_pct = \|I_BL(16)/16 - IREF\| / IREF after 2.8 us, with I_BL = I(VSSC) - I(VDDC). It wakes once, at code 16, as the forty mismatch samples run on it; the wakes at codes 8 and 0 run in the bias bench. It writes the weights and steps as the bias bench does.
 
-The table below holds the figures of `signoff run signoff/cim_column.toml -v` on the extracted cell (RC) with the extracted stack (C), at the nine points, on commit 1fc3394 (9 min 11 s and 58 core-min for the whole sign-off on 8 cores).
+The table below holds the figures of `signoff run signoff/cim_column.toml -v` on the extracted cell (RC) with the extracted stack (C), at the nine points, on the commit that drew the bitcell's second substrate tap and joined the capacitors' bottom plates (6 min 50 s and 41.3 core-min for the whole sign-off on 8 cores). The power-down currents of section 10.1, the table of section 10.2 and the nine points of section 11 come from the same run.
 
 | Point | full_scale_pct of the bias bench (%) | Step 0 to 16 (%FS) | Step 16 to 8 (%FS) | Step 8 to 12 (%FS) | dump_mv | drift (%) | Hold (uA) | First track (uA) | Steady track (uA) | VBL (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt, -40 C | 0.080 | 0.168 | 0.113 | 0.039 | 5.2 | 0.063 | 4.14 | 7.11 | 4.11 | 0.496 |
 | tt, 27 C | 0.053 | 0.125 | 0.091 | 0.041 | 5.3 | 0.122 | 4.16 | 7.34 | 4.12 | 0.501 |
-| tt, 125 C | 0.156 | 0.089 | 0.089 | 0.049 | 4.1 | 0.225 | 4.26 | 7.71 | 4.23 | 0.513 |
-| ss, -40 C | 0.554 | 0.110 | 0.115 | 0.035 | 11.1 | 0.068 | 4.11 | 7.17 | 4.08 | 0.549 |
-| ss, 27 C | 0.432 | 0.086 | 0.096 | 0.036 | 11.1 | 0.132 | 4.13 | 7.31 | 4.09 | 0.554 |
-| ss, 125 C | 0.456 | 0.081 | 0.093 | 0.047 | 10.5 | 0.241 | 4.17 | 7.45 | 4.14 | 0.565 |
-| ff, -40 C | 0.181 | 0.177 | 0.120 | 0.042 | 2.3 | 0.062 | 4.18 | 7.48 | 4.15 | 0.445 |
-| ff, 27 C | 0.182 | 0.128 | 0.096 | 0.045 | 1.6 | 0.123 | 4.21 | 7.83 | 4.18 | 0.450 |
-| ff, 125 C | 0.732 | 0.144 | 0.093 | 0.030 | 4.8 | 0.192 | 4.56 | 9.54 | 4.53 | 0.460 |
+| tt, 125 C | 0.156 | 0.091 | 0.091 | 0.050 | 4.1 | 0.223 | 4.26 | 7.71 | 4.23 | 0.513 |
+| ss, -40 C | 0.554 | 0.111 | 0.115 | 0.035 | 11.1 | 0.068 | 4.11 | 7.17 | 4.08 | 0.549 |
+| ss, 27 C | 0.432 | 0.086 | 0.096 | 0.039 | 11.1 | 0.132 | 4.13 | 7.31 | 4.09 | 0.554 |
+| ss, 125 C | 0.456 | 0.081 | 0.091 | 0.047 | 10.5 | 0.242 | 4.17 | 7.45 | 4.14 | 0.565 |
+| ff, -40 C | 0.181 | 0.178 | 0.120 | 0.042 | 2.3 | 0.062 | 4.18 | 7.48 | 4.15 | 0.445 |
+| ff, 27 C | 0.182 | 0.128 | 0.096 | 0.047 | 1.6 | 0.124 | 4.21 | 7.83 | 4.18 | 0.450 |
+| ff, 125 C | 0.732 | 0.144 | 0.093 | 0.029 | 4.8 | 0.192 | 4.56 | 9.55 | 4.53 | 0.460 |
 
 The full-scale bench gives 0.043% to 0.703% at the nine points, worst at ff, 125 C. Forty mismatch samples at tt, 27 C give a mean plus 3 sigma of 1.00%, against 1.30% before the power-down change. The cause of that change was not studied; the bench now starts in power-down and its IREF source rises into 0.3 pF. The dump line sits within 10 mV of VBL in every settled window at six points and 10.5 mV to 11.1 mV low at the three ss points. I_BL in the three wakes' settled windows is 15.99 uA, 8.00 uA and 0.001 uA at tt, 27 C, so the writes in power-down took. The wake, the power-down current and the IREF pin are in sections 10 and 11.
 
@@ -171,12 +171,12 @@ The rows are in the table below. Those not met stand in signoff/pending with the
 |---|---|---|---|
 | full_scale | at most 2% | 0.703%, ff, 125 C | yes |
 | readout_full_scale_3sigma | at most 2%, mean plus 3 sigma of 40 samples | 1.00% | yes |
-| readout_vbn_step | at most 0.1% of 16 uA | 0.177%, ff, -40 C (6 of 9 over) | no |
+| readout_vbn_step | at most 0.1% of 16 uA | 0.178%, ff, -40 C (6 of 9 over) | no |
 | readout_dump_level | at most 10 mV | 11.1 mV, ss, -40 C (3 of 9 over) | no |
 | readout_bias_wake | at most 250 ns | no band in by its window's end at any point | no |
-| readout_bias_drift | at most 0.05% | 0.241%, ss, 125 C (all 9 over) | no |
+| readout_bias_drift | at most 0.05% | 0.242%, ss, 125 C (all 9 over) | no |
 | readout_bias_current_hold | at most 2.5 uA | 4.56 uA, ff, 125 C | no |
-| readout_bias_current_track | at most 17.5 uA | 9.54 uA, ff, 125 C, in the first track | yes |
+| readout_bias_current_track | at most 17.5 uA | 9.55 uA, ff, 125 C, in the first track | yes |
 | readout_bias_pd | at most 20 nA at 27 C | 18.6 nA from VDD, ff | yes |
 | readout_iref_headroom | at least 0.3 V | 0.041 V, ss, -40 C (8 of 9 under) | no |
 
@@ -242,15 +242,15 @@ The bench wakes the cell three times from the state of an infinitely long sleep 
 |---|---|---|---|---|---|
 | tt, -40 C | 10.5 | 100.0 | 100.0 | 99.1 | 21.6 |
 | tt, 27 C | 7.0 | 100.3 | 99.8 | 71.6 | 21.1 |
-| tt, 125 C | 7.1 | 86.4 | 84.0 | 47.3 | 21.3 |
+| tt, 125 C | 7.1 | 86.3 | 84.0 | 47.3 | 21.3 |
 | ss, -40 C | 53.2 | 100.0 | 100.0 | 100.2 | 43.3 |
 | ss, 27 C | 28.0 | 100.0 | 100.0 | 100.2 | 45.4 |
 | ss, 125 C | 19.0 | 99.1 | 98.4 | 90.6 | 41.3 |
-| ff, -40 C | 6.9 | 89.5 | 86.8 | 27.4 | 10.3 |
-| ff, 27 C | 5.9 | 59.1 | 56.4 | 17.9 | 9.8 |
-| ff, 125 C | 1.8 | 41.8 | 39.9 | 11.5 | 9.4 |
+| ff, -40 C | 6.9 | 89.4 | 86.8 | 27.3 | 10.3 |
+| ff, 27 C | 5.9 | 59.0 | 56.3 | 17.8 | 9.8 |
+| ff, 125 C | 1.8 | 41.9 | 39.9 | 11.5 | 9.4 |
 
-No band is inside its limit at any point, so wake_ns reads the windows' ends, 796 ns to 799 ns. Run on past the first track in a copy of the deck on the extracted cell, J comes within 0.5% of its settled value some 2.7 us after PD falls at tt, 27 C and 3.6 us after at ss, -40 C, and VREF within 0.3 mV some 2.3 us after at both. The first track starts with PB at VDD, so J, the sinks and the tails come up only as PB falls on the copy's current, once VBN has risen.
+No band is inside its limit at any point, so wake_ns reads the windows' ends, 797 ns to 800 ns. Run on past the first track in a copy of the deck on the extracted cell, J comes within 0.5% of its settled value some 2.7 us after PD falls at tt, 27 C and 3.6 us after at ss, -40 C, and VREF within 0.3 mV some 2.3 us after at both. The first track starts with PB at VDD, so J, the sinks and the tails come up only as PB falls on the copy's current, once VBN has risen.
 
 The wake of 250 ns is out of reach with this topology. The IREF pin is the loop node, so the loop integrates the difference between IREF and the replica's current on CX and the pin's 0.3 pF outside the block. The pin's capacitance alone over the replica's 5.6 uA/V gives 54 ns at tt, 27 C, and bringing I_BL within 0.1% of full scale from VBN at 0 V takes some six of those, over 300 ns, before the CX and the line add theirs (section 5 predicts 143 ns with CX). The bias lines follow VBN through the copy and PB: NB carries 1.8 pF of the pair's gates on a diode of one bias unit, an estimated 280 ns once the boosts are off. The attempts below were run on the schematic at tt, 27 C, ss, -40 C, tt, 125 C and ff, 125 C.
 
@@ -260,7 +260,7 @@ The wake of 250 ns is out of reach with this topology. The IREF pin is the loop 
 
 A filter made of four NMOS devices with their gates on VDD, tried on the gate of VREF's sink in place of the first cell's, let NC settle over microseconds through its capacitor, and was taken out with its capacitor.
 
-The run outside CI with 1 ms of power-down before the first wake at ff, 125 C on the extracted cell (`signoff sim signoff/cim_column.toml biassleep --corner ff --at temp=125`) agrees with the start from the operating point. At the first wake it leaves I_BL 1.22% of full scale, J 42.1% and VREF 9.20 mV from their settled values at the ends of their windows, against 1.36%, 41.4% and 9.20 mV from the operating point, and its power-down current from VDD at the end of the sleep is 309.7 nA, the operating point's being 309.7 nA. full_scale, the dump level, the hold current and the pin's level agree to four digits. The run steps by up to 20 ns, so its step figure (0.19% against 0.14%) is not comparable. It took 7 minutes on one core.
+The run outside CI with 1 ms of power-down before the first wake at ff, 125 C on the extracted cell (`signoff sim signoff/cim_column.toml biassleep --corner ff --at temp=125`) agrees with the start from the operating point. At the first wake it leaves I_BL 1.22% of full scale, J 42.1% and VREF 9.20 mV from their settled values at the ends of their windows, against 1.35%, 41.3% and 9.18 mV from the operating point, and its power-down current from VDD at the end of the sleep is 309.7 nA, the operating point's being 309.8 nA. full_scale, the dump level and the pin's level agree within 0.01% of their values, and the hold current within 0.04% (4.560 uA against 4.562 uA). The run steps by up to 20 ns, so its step figure (0.19% against 0.14%) is not comparable. It took 6 min 38 s on one core, run again after the bitcell's second substrate tap and the joined bottom plates, against the operating-point figures of section 7's run.
 
 ### 10.3 Drift
 

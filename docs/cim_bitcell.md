@@ -33,7 +33,8 @@ The cell has the pins in the table below. The vertical lines run on Metal2 from 
 | WBL, WBLB | input | Metal2, vertical | write data and its complement |
 | WL | input | Metal3, horizontal | write word line |
 | IN | input | Metal3, horizontal | compute input |
-| VDD, VSS | supply | Metal2, vertical | latch and inverter supply, n-well tap and substrate tap |
+| VDD | supply | Metal2, vertical | latch and inverter supply, n-well tap |
+| VSS | supply | Metal2, vertical, two rails | latch and inverter return and the substrate tap by the latch on the first rail; the second rail ties the substrate tap at the row's far end. In the cell the two rails meet only through the substrate, and the level above must join them in metal. |
 
 ## 3. Sizes
 
@@ -47,11 +48,11 @@ The sizes below were chosen by `trumirrorsizer size designs/cim_column.tcl` from
 | pull-down, inverter NMOS | 0.30 | 0.13 | 3 | |
 | pull-up, inverter PMOS | 0.15 | 0.13 | 3 | |
 | n-well tap | 1.00 | 1.00 | 1 | |
-| substrate tap | 0.78 | 0.78 | 1 | |
+| substrate tap | 0.78 | 0.78 | 2 | |
 
 ## 4. Layout
 
-layout/cim_bitcell.py draws the cell through the kit's SG13_dev PCells in one row: the n-well tap, the pull-ups and the inverter's PMOS in one n-well, the pull-downs around the substrate tap, the access devices, the switches in the order MW, MWB, MA, MIB, MI, and the two unit devices. INB and the VDD of MA's gate cross the latch on two short Metal3 strips above WL. The cell measures 34.775 um by 1.865 um, 64.86 um2, against 29.615 um by 1.665 um and 49.3 um2 before the dump path, and its extracted netlist holds 28.55 fF of wiring. The stack of 16 cells measures 34.775 um by 29.84 um, 1037.7 um2.
+layout/cim_bitcell.py draws the cell through the kit's SG13_dev PCells in one row: the n-well tap, the pull-ups and the inverter's PMOS in one n-well, the pull-downs around the substrate tap, the access devices, the switches in the order MW, MWB, MA, MIB, MI, the two unit devices and a second substrate tap. With the tap by the latch alone, the far end of the unit devices would lie 25.9 um from a tie, over the 20 um that the kit's latch-up rule LU.b allows for each part of N+ diffusion; with the second tap, every part lies within 13.1 um of one. The second tap has a VSS rail of its own beside VSSC. INB and the VDD of MA's gate cross the latch on two short Metal3 strips above WL, and IN, WL and these strips leave no Metal3 track free over the first VSS rail, so the two VSS rails are not joined in the cell. The cell measures 35.845 um by 1.865 um, 66.85 um2, against 29.615 um by 1.665 um and 49.3 um2 before the dump path, and its extracted netlist holds 29.08 fF of wiring. The stack of 16 cells measures 35.845 um by 29.84 um, 1069.6 um2, and holds 473.9 fF of wiring. These figures are signoff's, from `signoff run signoff/cim_column.toml -v` on the change that added the second tap.
 
 ## 5. Rows
 
@@ -69,6 +70,6 @@ The off current fell from 1.22 nA to a few picoamperes. A cell steered to DUMP n
 
 ## 6. Checks
 
-The cell passes signoff's drc, lvs and pex, and the kit's KLayout LVS deck through `make lvs-kit`. The fault metal_spacing draws the latch's Q and QB tracks 10 nm under the Metal1 spacing rule, and drc catches it. The cell cim_bitcell_stack, 16 cells stacked at the cell's height with their vertical lines and the n-well tap's nBuLay joined from cell to cell, passes signoff's drc, lvs and pex in CI. The kit's LVS deck does not match the stack yet, because it sees the 16 joined n-well taps as one tap where the schematic has one well in each cell; the case lvs_kit-1.1 stays in the test suite and is listed as a miss in signoff/pending.
+The cell passes signoff's drc, lvs and pex, and the kit's KLayout LVS deck through `make lvs-kit`. Signoff's lvs reads each tap as a wire, so the substrate joins the two VSS rails in its extraction. The kit's deck reads each tap as a device between its metal and the substrate, so it takes the two rails as one net only because `make lvs-kit` names VSS to it as an implicit net; without that name it finds them apart (case lvs_kit-2.2). A copy of the cell drawn without the Via1 from the far tap to its rail fails both: signoff's lvs reports the port VSS open (one run outside the tests, on a copy of the configuration that names the copy), and the kit's deck, with VSS named, reports a mismatch (case lvs_kit-2.3). The fault metal_spacing draws the latch's Q and QB tracks 10 nm under the Metal1 spacing rule, and drc catches it. The cell cim_bitcell_stack, 16 cells stacked at the cell's height with their vertical lines and the n-well tap's nBuLay joined from cell to cell, passes signoff's drc, lvs and pex in CI. The kit's LVS deck does not match the stack yet, because it sees the 16 joined n-well taps as one tap where the schematic has one well in each cell; the case lvs_kit-1.1 stays in the test suite and is listed as a miss in signoff/pending.
 
 tests/cells.test checks the netlist of the steering tree: the devices of both paths with their nets, the inverter, and that the dump switch takes the size of its own role. tests/xschem.test compares the netlisted sheet with a reference netlist written here.

@@ -93,3 +93,8 @@ The times below were taken on the 8-core machine of this project on one run each
 | `tclsh tests/all.tcl -file cim_bias_powerdown.test`, eighteen operating points | 14 s | 0.9 core-min |
 | the bias bench at nine points on the extracted cell and stack, `signoff sim signoff/cim_column.toml bias --at temp=-40,27,125 -j 8`, with the weights written 0 in the operating point | 3 min 12 s | 14.3 core-min |
 | the full-scale bench at nine points and 40 mismatch samples on the extracted cell, `signoff sim signoff/cim_column.toml biasfs --samples 40 -j 8`, KLU solver and steps of at most 5 ns, with the weights written 0 in the operating point | 1 min 32 s | 10.7 core-min |
+| `signoff run signoff/cim_column.toml -v`, whole, with the bitcell's second substrate tap and the bias cell's joined bottom plates | 6 min 50 s | 41.3 core-min |
+| `tclsh tests/all.tcl`, with the kit's LVS cases of the joined VSS rails, beside a second sign-off run on the machine | 6 min 31 s | 7.2 core-min |
+| `tclsh tests/lvs_kit.test` alone, six runs of the kit's LVS deck and one drawing of the bitcell | 20 s | 0.3 core-min |
+| the bias bench with 1 ms of power-down, ff, 125 C, extracted, after the bitcell's second substrate tap, beside two other runs on the machine | 6 min 38 s | 6.6 core-min |
+| the bias bench at each 1.14 V crossing, extracted, `signoff sim signoff/cim_column.toml bias --corner ss --at temp=-40 --at vdd=1.14` and the same at ff, 125 C, run side by side | 1 min 24 s and 1 min 16 s | 1.4 and 1.3 core-min |
